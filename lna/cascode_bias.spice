@@ -2,8 +2,8 @@
 .subckt cascode_bias CASC VDDB VSS CGND
 
 * divider: upper leg sets the tracking, lower leg is two diodes plus R
-XRtop VDDB CASC VSS rppd w=1u l=35u
-XRlow CASC DIODE VSS rppd w=1u l=42u
+XRtop VDDB CASC VSS rppd w=1u l=31u
+XRlow CASC DIODE VSS rppd w=1u l=54u
 XQd1 DIODE DIODE MIDDLE VSS npn13G2 Nx=1
 XQd2 MIDDLE MIDDLE VSS VSS npn13G2 Nx=1
 
