@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each
+finding below has its failing case, the fix taken into the design and the run that covers
+it. Figures quoted in the failing cases are the reviewers' hand calculations and trial decks,
+not results of this project. A second review of the plan added cases C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - A beta-helper mirror stacks VBE(Qr) and VBE(follower), 1.53 V at tt and 1.68 V at
+       ss and -40 C, above the 1.4 V VCE limit.
+     - Superseded by R13. Qr is diode-connected, so its VCE is one VBE.
+     - ``vce_max`` and ``vce_min`` rows, bias bench (every HBT)
+   * - R2
+     - blocker
+     - A supply tone of 1 to 6 MHz moves VCE1 through the cascode base. Cmu1 injection and
+       Q1 self-heating then give 17 to 26 dB on that path, where only the Early effect had
+       been budgeted.
+     - The cascode base divider is filtered to a pole near 60 kHz (5 kohm, 480 pF), and
+       the supply rejection is measured in a transient.
+     - ``supply_rejection`` row, psrr bench, run first at 3 MHz
+   * - R3
+     - major
+     - The Q1 base current through the feed resistor cuts Ic1 to 1.0 to 1.6 mA at ss and
+       -40 C, below the start-up row.
+     - N R_f in the Qr base, same rppd width as R_f, Qr and Q1 at the same current density.
+     - ``startup`` row at every corner, bias bench prints ``ic1_ma``
+   * - R4
+     - major
+     - A beta-helper loop has about 74 dB of gain with poles near 7 to 9 GHz and
+       oscillates, and a stepped transient with gear integration can hide it.
+     - The loop is gone with R13. The constant-gm reference loop that remains is shown
+       stable by an AC loop-gain run.
+     - loop-gain run of the base bias
+   * - R5
+     - major
+     - The noise bench held its source at circuit temperature, so F - 1 read low by 290/T,
+       and the load noise was counted.
+     - Source resistor at 290 K (``dtemp`` set to 290 K minus the circuit temperature),
+       noiseless load, NF from the input-referred noise against 4kT0Rs.
+     - ``noise_figure`` rows, NF test on a resistor-only network at 27 C and 100 C
+   * - R6
+     - major
+     - cap wcs and bcs move each band state's resonance out of its band, 1.5 to 1.8 dB of
+       extra loss at the far band edge.
+     - Loaded tank Q of about 4, each state centred in its band at typical.
+     - ``s21`` row at ss_cold and ff_hot, both band states
+   * - R7
+     - major
+     - With Lb of 3.3 nH and no Cex the input Q makes IIP3 about -14 dBm.
+     - Cex of 0.4 pF, Lb of 3.0 nH.
+     - ``make iip3`` (two-tone transient), later the model's IIP3 rows
+   * - R8
+     - major
+     - A 1 ms ramp followed by a 3.5 GHz tone at fine steps needs about 7.6e7 steps.
+     - tran uses the 10 us ramp, the tone starts at 30 us, TMAX is set and a pulse source
+       forces fine steps in the RF window only. The core carries 24 pF of supply
+       decoupling.
+     - ``function_tt`` and ``function`` rows, point count printed by the tran bench
+   * - R9
+     - minor
+     - rppd at res bcs takes a 1.00 kohm feedback resistor below 1 kohm, and its noise
+       refers through Lb.
+     - The feedback resistor is drawn at about 5 kohm.
+     - ``noise_figure`` rows
+   * - R10
+     - minor
+     - The rejection threshold was taken at 2.2 V and 27 C only.
+     - The row is measured at every corner and at -40, 27 and 100 C.
+     - ``supply_rejection`` row at ff_hot and -40 C
+   * - R11
+     - minor
+     - One Qr instance against four Q1 instances gives about 11 % spread in Ic1, because
+       the kit draws mismatch once per instance.
+     - Qr is two unit instances.
+     - ``s21_mismatch`` and ``s11_mismatch`` rows
+   * - R12
+     - minor
+     - The plan's VBE table was off.
+     - Table corrected, VCE read from the supply-ramp transient.
+     - ``vce_min`` row at 2.0 V and -40 C
+   * - R13
+     - blocker
+     - Any emitter follower stacked on the reference current source leaves the PMOS 0.24 to
+       0.30 V at ss_cold, where its output resistance cannot give the supply rejection.
+     - One VBE in the reference stack, a diode-connected Qr fed by a long-channel
+       sg13_hv_pmos. The follower is left out (see the design failure notes).
+     - ``supply_rejection`` row at ss_cold, bias bench at 2.0 V and -40 C
+   * - R14
+     - blocker
+     - The OUT-to-IN feedback encloses the tank and the output high-pass and turns
+       regenerative below the band with 1 kohm.
+     - The feedback resistor is set from a K and mu sweep from 0.1 to 6 GHz.
+     - ``k_factor`` and ``b1`` rows, ``make feedback-sweep``
+   * - R15
+     - major
+     - 0.1 nH in the Q2 base return drives K below 1 near 18 GHz, and neither the cap_cmim
+       model nor a capacitance-only extraction holds it.
+     - lna.spice carries 0.1 nH estimates for the Q1 emitter ground and the Q2 base return,
+       and the tank has a 50 ohm, 0.2 pF snubber.
+     - ``k_factor`` and ``b1`` rows, ``make inductance-sweep``
+   * - R16
+     - blocker
+     - An .ac supply-rejection bench passes a failing design, because ngspice's VBIC gives
+       the self-heating term the wrong sign in small-signal analysis.
+     - The psrr bench is a transient with tones at 1, 3, 10, 30 and 100 MHz.
+     - ``supply_rejection`` row
+   * - C1
+     - major
+     - Slow HBTs at 2.4 V and 100 C draw the most Q2 base current through the cascode-base
+       divider. VCE1 falls and VCE2 rises towards 1.5 V, and no locked row runs slow parts
+       at 2.4 V and 100 C.
+     - The divider's Thevenin resistance is about 5 kohm, and the project's own row
+       ``vce_max_slow_hot`` holds VCE at ss, HBT wcs, 2.4 V and 100 C.
+     - ``vce_max_slow_hot`` row, bias bench
+   * - C2
+     - major
+     - No configuration holds the extracted core to the S21, S11 and noise rows. Layout
+       capacitance of 50 fF on the tank would cost about 1 dB at the band edge while the
+       schematic rows still pass.
+     - The schematic keeps its wire loads. A configuration of kind analog for the
+       extracted core comes with the drawn core and is listed as open until then.
+     - open item ``extracted_configuration``
+   * - C3
+     - major
+     - The Q2 base decoupling returned to the shared VSS, so the Q2 base-return inductance
+       could not be placed in lna.spice without also carrying the snubber, switch and
+       supply-decoupling currents.
+     - The cascode-base decoupling has its own ground port (CGND) through cascode_bias and
+       lna_core, and lna.spice returns it to ground through the 0.1 nH estimate.
+     - ``k_factor`` and ``b1`` rows, ``make inductance-sweep``

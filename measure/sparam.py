@@ -1,0 +1,103 @@
+"""S-parameter figures of both band states: gain, input match, stability, flatness."""
+
+import os
+
+import numpy as np
+
+from . import BANDS, MeasureError, band_mask, band_points, run
+from .wrdata import FormatError, increasing, read
+
+STATES = ("low", "high")
+VECTORS = ("s11", "s21", "s12", "s22")
+STABILITY_SPAN = (0.1e9, 20e9)
+
+
+def db20(values):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
+
+
+def determinant(s11, s21, s12, s22):
+    return s11 * s22 - s12 * s21
+
+
+def rollett_k(s11, s21, s12, s22):
+    """Rollett stability factor K; infinite where the two-port is unilateral."""
+    s11, s21, s12, s22 = (np.asarray(value) for value in (s11, s21, s12, s22))
+    delta = determinant(s11, s21, s12, s22)
+    numerator = 1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return numerator / (2 * abs(s12 * s21))
+
+
+def b1(s11, s21, s12, s22):
+    delta = determinant(s11, s21, s12, s22)
+    return 1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(delta) ** 2
+
+
+def load(path):
+    data = read(path, VECTORS, scale="frequency")
+    for name in VECTORS:
+        if not np.iscomplexobj(data[name]):
+            raise FormatError(f"{path}: {name} is real, expected real and imaginary columns")
+    increasing(data["frequency"], path)
+    return data
+
+
+def state_figures(data, state, path):
+    frequency = data["frequency"]
+    s11, s21, s12, s22 = (data[name] for name in VECTORS)
+
+    low, high = STABILITY_SPAN
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz, "
+            f"it must cover {low / 1e9:g} to {high / 1e9:g} GHz")
+    span = band_mask(frequency, low, high)
+    band = band_points(frequency, state, path)
+
+    gain = db20(s21[band])
+    match = db20(s11[band])
+    stability = rollett_k(s11[span], s21[span], s12[span], s22[span])
+    if not np.all(np.isfinite(stability)):
+        raise MeasureError(f"{path}: S12 S21 is zero somewhere, so K has no finite value there")
+    return {
+        "s21_min_db": gain.min(),
+        "s11_max_db": match.max(),
+        "k_min": stability.min(),
+        "b1_min": b1(s11[span], s21[span], s12[span], s22[span]).min(),
+        "flat_db": gain.max() - gain.min(),
+    }
+
+
+def figures(folder):
+    per_state = {}
+    for state in STATES:
+        path = os.path.join(folder, f"sp_{state}.txt")
+        per_state[state] = state_figures(load(path), state, path)
+
+    worst = {
+        "s21_min_db": min,
+        "s11_max_db": max,
+        "k_min": min,
+        "b1_min": min,
+        "flat_db": max,
+    }
+    values = {
+        name: pick(per_state[state][name] for state in STATES) for name, pick in worst.items()
+    }
+
+    details = []
+    for state in STATES:
+        low, high = BANDS[state]
+        summary = per_state[state]
+        details.append(
+            f"band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
+            f"S21 {summary['s21_min_db']:.2f} dB min, S11 {summary['s11_max_db']:.2f} dB max, "
+            f"K {summary['k_min']:.3f} min, B1 {summary['b1_min']:.3f} min, "
+            f"ripple {summary['flat_db']:.2f} dB")
+    return values, details
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(figures))

@@ -1,0 +1,443 @@
+"""Tests of the measure package on synthetic wrdata files and one resistor network in ngspice."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import (  # noqa: E402
+    MeasureError, noise, psrr, sparam, tone_amplitude, tran, uniform_grid, wrdata)
+
+BOLTZMANN = 1.380649e-23
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def amplitude(db):
+    return 10 ** (db / 20)
+
+
+def write_wrdata(path, scale, vectors):
+    """Write a file as ngspice wrdata does, two columns for a complex vector."""
+    names = [scale[0]]
+    columns = [np.asarray(scale[1], dtype=float)]
+    for name, values in vectors:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + " \n")
+
+
+def run_command(name, folder=None, environment=None):
+    arguments = [sys.executable, "-m", f"measure.{name}"] + ([folder] if folder else [])
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env.update(environment or {})
+    return subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def parse_figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        elif " = " in line:
+            raise AssertionError(f"detail line holds ' = ': {line!r}")
+    return values
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="measure_")
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def assertFails(self, module):
+        with self.assertRaises(MeasureError):
+            module.figures(self.folder)
+        result = run_command(module.__name__.split(".")[-1], self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("error", result.stderr)
+        self.assertEqual(parse_figures(result.stdout), {})
+
+
+# wrdata reader
+
+class WrdataTest(Folder):
+    def write(self, text):
+        with open(self.path("data.txt"), "w") as handle:
+            handle.write(text)
+        return self.path("data.txt")
+
+    def test_real_and_complex_vectors(self):
+        path = self.write(
+            " frequency       s11             s11             gain \n"
+            " 1.00000000e+09  1.95252094e-01 -1.74965386e-01  2.00000000e+00 \n"
+            " 2.00000000e+09 -5.00000000e-01  2.50000000e-01  3.00000000e+00 \n")
+        data = wrdata.read(path, ("s11", "gain"), scale="frequency")
+        self.assertEqual(list(data), ["frequency", "s11", "gain"])
+        np.testing.assert_array_equal(data["frequency"], [1e9, 2e9])
+        np.testing.assert_array_equal(data["s11"], [0.195252094 - 0.174965386j, -0.5 + 0.25j])
+        self.assertFalse(np.iscomplexobj(data["gain"]))
+        np.testing.assert_array_equal(data["gain"], [2.0, 3.0])
+
+    def test_garbled_files_fail(self):
+        header = " time v(a) v(b)\n"
+        cases = {
+            "empty": "",
+            "blank lines only": "\n  \n",
+            "header only": header,
+            "no header": " 0 1 2\n 1 2 3\n",
+            "text field": header + " 0 1 2\n 1 x 3\n",
+            "short row": header + " 0 1 2\n 1 2\n",
+            "long row": header + " 0 1 2\n 1 2 3 4\n",
+            "nan": header + " 0 1 2\n 1 nan 3\n",
+            "inf": header + " 0 1 2\n 1 2 -inf\n",
+            "name split apart": " time v(a) v(b) v(a)\n 0 1 2 3\n",
+            "name three times": " time a a a\n 0 1 2 3\n",
+        }
+        for label, text in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(wrdata.FormatError):
+                    wrdata.read(self.write(text))
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(wrdata.FormatError):
+            wrdata.read(self.path("absent.txt"))
+        path = self.write(" time v(a)\n 0 1\n 1 2\n")
+        with self.assertRaises(wrdata.FormatError):
+            wrdata.read(path, ("v(a)", "v(b)"))
+        with self.assertRaises(wrdata.FormatError):
+            wrdata.read(path, scale="frequency")
+        self.assertIsInstance(wrdata.FormatError("x"), MeasureError)
+
+
+# S-parameters
+
+# Hand-worked two-ports as (s11, s21, s12, s22, K, B1).
+MATCHED = (0.0, 5.0, 0.1, 0.0, 1.25, 0.75)
+MISMATCHED = (0.3 + 0.4j, 4j, 0.05, 0.6, 1.06, 0.856)
+UNSTABLE = (0.1, 5.0, 0.2, 0.95, 0.4532625, -0.711525)
+DEFAULT = (0.1, amplitude(15), 0.01, 0.1)
+STEP = 50e6
+
+
+def sweep(points, first=1, last=401, step=STEP):
+    """Two-port on a grid of step * k with the given points (index k) overridden."""
+    index = np.arange(first, last + 1)
+    ports = [np.full(index.size, value, dtype=complex) for value in DEFAULT]
+    traps = {1: UNSTABLE[:4], 401: UNSTABLE[:4], 60: (amplitude(-1), 1.0, 0.01, 0.1)}
+    for k, values in list(traps.items()) + list(points.items()):
+        if first <= k <= last:
+            for port, value in zip(ports, values):
+                port[k - first] = value
+    return index * step, ports
+
+
+def gain_point(db):
+    return (DEFAULT[0], amplitude(db), DEFAULT[2], DEFAULT[3])
+
+
+def match_point(db):
+    return (amplitude(db), DEFAULT[1], DEFAULT[2], DEFAULT[3])
+
+
+class SparamTest(Folder):
+    def write_state(self, state, points, **grid):
+        frequency, (s11, s21, s12, s22) = sweep(points, **grid)
+        write_wrdata(self.path(f"sp_{state}.txt"), ("frequency", frequency),
+                     [("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)])
+
+    def test_stability_by_hand(self):
+        for s11, s21, s12, s22, k, b1 in (MATCHED, MISMATCHED, UNSTABLE):
+            with self.subTest(k=k):
+                self.assertAlmostEqual(sparam.rollett_k(s11, s21, s12, s22), k, places=9)
+                self.assertAlmostEqual(sparam.b1(s11, s21, s12, s22), b1, places=9)
+        self.assertEqual(float(sparam.rollett_k(0.2, 5.0, 0.0, 0.3)), math.inf)
+
+    def test_worst_of_both_states(self):
+        # Points are placed in the low band (k 68 to 72) and moved up by 4 for the high band.
+        first = {70: gain_point(13.2), 68: match_point(-9.5), 2: MISMATCHED[:4]}
+        second = {70: gain_point(14.1), 72: match_point(-11), 400: MATCHED[:4]}
+        expected = {"s21_min_db": 13.2, "s11_max_db": -9.5, "k_min": 1.06, "b1_min": 0.75,
+                    "flat_db": 1.8}
+        for low, high in ((first, second), (second, first)):
+            with self.subTest(worst="low" if low is first else "high"):
+                self.write_state("low", low)
+                self.write_state("high", {k + 4 if 60 < k < 80 else k: point
+                                          for k, point in high.items()})
+                values, details = sparam.figures(self.folder)
+                self.assertEqual(set(values), set(expected))
+                for name, value in expected.items():
+                    self.assertAlmostEqual(values[name], value, places=5, msg=name)
+                self.assertEqual(len(details), 2)
+
+    def test_command_output(self):
+        self.write_state("low", {})
+        self.write_state("high", {73: gain_point(16)})
+        result = run_command("sparam", environment={"SIGNOFF_DIR": self.folder})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = parse_figures(result.stdout)
+        self.assertEqual(list(values), ["s21_min_db", "s11_max_db", "k_min", "b1_min", "flat_db"])
+        self.assertAlmostEqual(values["s21_min_db"], 15, places=5)
+        self.assertAlmostEqual(values["s11_max_db"], -20, places=5)
+        self.assertAlmostEqual(values["flat_db"], 1, places=5)
+
+    def test_bad_input_fails(self):
+        self.write_state("low", {})
+        with self.subTest("missing file"):
+            self.assertFails(sparam)
+        cases = {
+            "sparse band": {"step": 100e6, "first": 1, "last": 200},
+            "sweep ends short": {"last": 399},
+            "sweep starts late": {"first": 3},
+        }
+        for label, grid in cases.items():
+            with self.subTest(label):
+                self.write_state("high", {}, **grid)
+                self.assertFails(sparam)
+        with self.subTest("real s21"):
+            frequency, (s11, s21, s12, s22) = sweep({})
+            write_wrdata(self.path("sp_high.txt"), ("frequency", frequency),
+                         [("s11", s11), ("s21", abs(s21)), ("s12", s12), ("s22", s22)])
+            self.assertFails(sparam)
+        with self.subTest("garbled"):
+            with open(self.path("sp_high.txt"), "a") as handle:
+                handle.write(" 2.1e10 0.1 0.0 ; 5.6\n")
+            self.assertFails(sparam)
+        with self.subTest("unilateral"):
+            self.write_state("high", {300: (0.1, 5.0, 0.0, 0.1)})
+            self.assertFails(sparam)
+
+
+# Noise figure
+
+def inoise_for(nf_db, resistance=50.0, temperature=290.0):
+    return math.sqrt(4 * BOLTZMANN * temperature * resistance * 10 ** (nf_db / 10))
+
+
+class NoiseTest(Folder):
+    def write_state(self, state, figures_db):
+        frequency = np.arange(60, 85) * STEP
+        figure = np.full(frequency.size, 1.5)
+        traps = {"low": (67, 73, 74), "high": (71, 77)}
+        for k in traps[state]:
+            figure[k - 60] = 6.0
+        for k, value in figures_db.items():
+            figure[k - 60] = value
+        inoise = [inoise_for(value) for value in figure]
+        write_wrdata(self.path(f"noise_{state}.txt"), ("frequency", frequency),
+                     [("inoise_spectrum", inoise), ("onoise_spectrum", np.full(len(inoise), 1e-9))])
+
+    def test_noise_factor(self):
+        self.assertAlmostEqual(noise.noise_factor(inoise_for(10 * math.log10(2))), 2.0, places=12)
+        self.assertAlmostEqual(
+            noise.noise_factor(inoise_for(10 * math.log10(3), 75, 300), 75, 300), 3.0, places=12)
+        self.assertAlmostEqual(noise.noise_factor(1e-9, temperature=145),
+                               2 * noise.noise_factor(1e-9))
+        self.assertAlmostEqual(float(noise.noise_figure_db(inoise_for(3.0))), 3.0, places=9)
+
+    def test_worst_of_both_states(self):
+        for low, high in ((2.4, 1.9), (1.9, 2.4)):
+            with self.subTest(low=low, high=high):
+                self.write_state("low", {68: low})
+                self.write_state("high", {76: high})
+                values, _ = noise.figures(self.folder)
+                self.assertAlmostEqual(values["nf_max_db"], 2.4, places=6)
+        result = run_command("noise", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(parse_figures(result.stdout)["nf_max_db"], 2.4, places=6)
+
+    def test_bad_input_fails(self):
+        self.write_state("low", {})
+        self.assertFails(noise)
+        with open(self.path("noise_high.txt"), "w") as handle:
+            handle.write(" frequency inoise_spectrum\n 3.6e9 1e-9\n 3.7e9\n")
+        self.assertFails(noise)
+        write_wrdata(self.path("noise_high.txt"), ("frequency", [3.6e9, 3.7e9, 3.8e9]),
+                     [("inoise_spectrum", [1e-9] * 3)])
+        self.assertFails(noise)
+
+    def test_resistor_network_in_ngspice(self):
+        """F = 1 + (Rs / Rsh) (T / T0) with Rs at T0 and a noiseless load."""
+        simulator = shutil.which("ngspice")
+        if simulator is None:
+            self.fail("ngspice is not on the PATH")
+        shunt = 200.0
+        for celsius in (27.0, 100.0):
+            with self.subTest(temp=celsius):
+                inoise = self.simulate(simulator, shunt, celsius)
+                expected = 1 + (50.0 / shunt) * (celsius + 273.15) / 290.0
+                np.testing.assert_allclose(noise.noise_factor(inoise), expected, rtol=2e-6)
+
+    def simulate(self, simulator, shunt, celsius):
+        deck = self.path(f"resistors_{celsius:g}.cir")
+        output = self.path(f"resistors_{celsius:g}.txt")
+        with open(deck, "w") as handle:
+            handle.write(f"""* noise factor of a resistor network
+vin in 0 dc 0 ac 1
+rs in a 50 dtemp={16.85 - celsius:.2f}
+rsh a 0 {shunt:g}
+rload a 0 1k noisy=0
+.temp {celsius:g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(a) vin lin 11 3.4e9 3.8e9
+setplot noise1
+wrdata {output} inoise_spectrum
+.endc
+.end
+""")
+        result = subprocess.run([simulator, "-b", deck], cwd=self.folder, capture_output=True,
+                                text=True, timeout=60)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        data = wrdata.read(output, ("inoise_spectrum",), scale="frequency")
+        self.assertEqual(data["frequency"].size, 11)
+        return data["inoise_spectrum"]
+
+
+# Supply rejection
+
+def jittered_time(duration, count, seed):
+    """Non-uniform time steps from 0 to duration, as a transient would give."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count - 1)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * duration / steps.sum()
+
+
+def psrr_record(frequency, ratio_db, periods=5.0, count=1500, seed=1):
+    """Supply and emitter records with a known (dV/V)/(dI/I) over the last two periods."""
+    time = jittered_time(periods / frequency, count, seed)
+    omega = 2 * np.pi * frequency
+    supply, ripple = 2.2, 0.01
+    bias, slope = 3e-3, 2e-5 * frequency
+    centre = time[-1] - 1 / frequency
+    current_mean = bias + slope * centre
+    current_ripple = current_mean * (ripple / supply) / amplitude(ratio_db)
+    vdd = supply + ripple * np.cos(omega * time + 0.3) + 1e-3 * frequency * (time - centre)
+    # Emitter current flows out of the device, so its sign is negative.
+    ie = -(bias + slope * time + current_ripple * np.sin(omega * time))
+    return time, vdd, ie
+
+
+class PsrrTest(Folder):
+    def write_tones(self, ratios, **record):
+        for frequency, ratio in zip(psrr.TONES, ratios):
+            time, vdd, ie = psrr_record(frequency, ratio, **record)
+            write_wrdata(self.path(f"psrr_f{frequency:.0f}.txt"), ("time", time),
+                         [("vdd", vdd), ("ie", ie)])
+
+    def test_known_ratio(self):
+        for frequency, ratio in ((1e6, 36.0), (100e6, 22.5)):
+            with self.subTest(frequency=frequency):
+                time, vdd, ie = psrr_record(frequency, ratio)
+                self.assertAlmostEqual(psrr.ratio_db(time, vdd, ie, frequency), ratio, places=2)
+
+    def test_lowest_tone(self):
+        for ratios in ((31.5, 40, 45, 38, 35), (40, 45, 38, 35, 31.5)):
+            with self.subTest(ratios=ratios):
+                self.write_tones(ratios)
+                values, details = psrr.figures(self.folder)
+                self.assertAlmostEqual(values["min_db"], 31.5, places=2)
+                self.assertEqual(len(details), 5)
+        result = run_command("psrr", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(parse_figures(result.stdout)["min_db"], 31.5, places=2)
+
+    def test_bad_input_fails(self):
+        ratios = (40,) * 5
+        with self.subTest("short record"):
+            self.write_tones(ratios, periods=1.9)
+            self.assertFails(psrr)
+        with self.subTest("few points"):
+            self.write_tones(ratios, count=200)
+            self.assertFails(psrr)
+        self.write_tones(ratios)
+        with self.subTest("garbled"):
+            with open(self.path("psrr_f10000000.txt"), "a") as handle:
+                handle.write(" 1e-6 2.2\n")
+            self.assertFails(psrr)
+        with self.subTest("missing tone"):
+            os.remove(self.path("psrr_f30000000.txt"))
+            self.assertFails(psrr)
+
+
+# Transient gain
+
+def tran_record(gains, duration=6e-9, points_per_period=100, seed=2):
+    """Both copies in one record, the gain held only over the last 2.05 ns."""
+    count = int(duration * max(tran.TONES.values()) * points_per_period)
+    time = jittered_time(duration, count, seed)
+    settled = time >= duration - 2.05e-9
+    vectors = []
+    for (copy, frequency), gain in zip(tran.TONES.items(), gains):
+        omega = 2 * np.pi * frequency
+        emf = 0.02 * np.sin(omega * time)
+        swing = np.where(settled, 0.01 * amplitude(gain), 0.001)
+        out = 1.2 + swing * np.sin(omega * time + 2.0) + 0.05 * np.cos(2 * omega * time)
+        vectors += [(f"emf_{copy}", emf), (f"out_{copy}", out)]
+    return time, vectors
+
+
+class TranTest(Folder):
+    def write(self, gains, **record):
+        time, vectors = tran_record(gains, **record)
+        write_wrdata(self.path("tran.txt"), ("time", time), vectors)
+
+    def test_lower_copy(self):
+        for gains in ((14.3, 16.0), (16.0, 14.3)):
+            with self.subTest(gains=gains):
+                self.write(gains)
+                values, details = tran.figures(self.folder)
+                self.assertAlmostEqual(values["gain_db"], 14.3, places=2)
+                self.assertEqual(len(details), 2)
+        result = run_command("tran", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(parse_figures(result.stdout)["gain_db"], 14.3, places=2)
+
+    def test_bad_input_fails(self):
+        with self.subTest("missing file"):
+            self.assertFails(tran)
+        with self.subTest("sparse"):
+            self.write((15, 15), points_per_period=15)
+            self.assertFails(tran)
+        with self.subTest("short"):
+            self.write((15, 15), duration=1.8e-9)
+            self.assertFails(tran)
+        with self.subTest("missing vector"):
+            time, vectors = tran_record((15, 15))
+            write_wrdata(self.path("tran.txt"), ("time", time), vectors[:3])
+            self.assertFails(tran)
+
+    def test_tone_amplitude(self):
+        grid = uniform_grid(1e-9, 3.5e9, 7, 64)
+        phase = 2 * np.pi * 3.5e9 * grid
+        samples = 0.7 + 0.25 * np.sin(phase + 1.0) + 0.1 * np.cos(2 * phase)
+        self.assertAlmostEqual(tone_amplitude(grid, samples, 3.5e9), 0.25, places=12)
+
+    def test_no_folder_fails(self):
+        result = run_command("tran")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_DIR", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
