@@ -13,11 +13,23 @@ test:
 # shortest bench of the base bias, standalone at tt
 blocks:
 	mkdir -p build/blocks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/
-	cd benches/blocks && PDK=ihp-sg13g2 ngspice -b base_bias.sp
-	cd benches/blocks && PDK=ihp-sg13g2 ngspice -b base_bias_loop.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/base_bias.sp | tee base_bias.log
+	cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/base_bias_loop.sp | tee base_bias_loop.log
 
 NPN_SWEEP_DIR ?= build/npn_sweep
 
 npn-sweep:
 	$(PYTHON) characterise/npn_sweep.py --run-dir $(NPN_SWEEP_DIR) --output characterise/npn_sweep.txt
+
+# two-tone IIP3 of the whole LNA at tt, outside CI
+iip3:
+	$(PYTHON) characterise/iip3.py --output characterise/iip3.txt
+
+# K and B1 against the Q1 emitter and Q2 base return inductance, outside CI
+inductance-sweep:
+	$(PYTHON) characterise/inductance_sweep.py --output characterise/inductance_sweep.txt
+
+# K, mu, gain and match against the feedback resistor, outside CI
+feedback-sweep:
+	$(PYTHON) characterise/feedback_sweep.py --output characterise/feedback_sweep.txt

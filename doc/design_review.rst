@@ -39,9 +39,10 @@ not results of this project. A second review of the plan added cases C1 to C3.
      - major
      - A beta-helper loop has about 74 dB of gain with poles near 7 to 9 GHz and
        oscillates, and a stepped transient with gear integration can hide it.
-     - The loop is gone with R13. The constant-gm reference loop that remains is shown
-       stable by an AC loop-gain run.
-     - loop-gain run of the base bias
+     - The loop is gone with R13. Two local loops remain, the delta-VBE reference and the
+       Qr diode connection through 10 R_f. Both are shown stable by an AC loop-gain run with
+       each loop opened at a gate or base and its load kept on the return side.
+     - ``make blocks`` (loop-gain deck of the base bias)
    * - R5
      - major
      - The noise bench held its source at circuit temperature, so F - 1 read low by 290/T,
@@ -94,7 +95,7 @@ not results of this project. A second review of the plan added cases C1 to C3.
      - Any emitter follower stacked on the reference current source leaves the PMOS 0.24 to
        0.30 V at ss_cold, where its output resistance cannot give the supply rejection.
      - One VBE in the reference stack, a diode-connected Qr fed by a long-channel
-       sg13_hv_pmos. The follower is left out (see the design failure notes).
+       sg13_hv_pmos with a cascode. The follower is left out (see the design failure notes).
      - ``supply_rejection`` row at ss_cold, bias bench at 2.0 V and -40 C
    * - R14
      - blocker

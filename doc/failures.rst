@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what we changed. Figures name the run that gave
+them. A run named "signoff sim" is ``signoff sim signoff/lna.toml BENCH --corner tt`` on the
+schematic, a run named "block bench" is ``make blocks``.
+
+Emitter follower left out of the reference stack
+------------------------------------------------
+
+The specification asks for a beta-helper emitter follower on the Qr mirror. Stacked on the
+reference current source it puts the PMOS output at VBE(Qr) + VBE(follower), about 1.70 V
+at ss_cold, which leaves the sg13_hv_pmos 0.24 to 0.30 V at 2.0 V. At that voltage Iref times
+the output resistance is 1 V (200/5 um) to 80 V (3 mm/5 um), and the supply rejection needs
+about 240 V. Qr itself would sit at 1.53 V at tt, above the 1.4 V VCE limit. These are the
+plan's figures, not a run of ours.
+
+We made Qr diode-connected and fed it from the PMOS directly, which leaves the source 1.06
+to 1.61 V across the corners. The base current of Q1 is cancelled with 10 R_f in the Qr base
+instead of a follower. The follower is not used anywhere in the design.
+
+Feedback resistor of 3 kohm regenerates below the band
+------------------------------------------------------
+
+With XRfb at l = 11.4 um (about 3 kohm) K fell to 0.87 at tt. The feedback from OUT to IN
+encloses the tank and the output high-pass, so its loop gain peaks below the band. We swept
+the length (signoff sim, sparam bench): 15.4 um gave K 1.26, 19.2 um gave K 1.63 and 23 um
+gave K 2.0. We took 19.2 um, about 5 kohm, which keeps S11 below -14 dB. ``make
+feedback-sweep`` repeats the sweep with K and mu from 0.1 to 6 GHz.
+
+Low band centred at 3.33 GHz
+----------------------------
+
+The first tank capacitors (fixed 16 um, switched 12 um squares) put the low-band peak at
+3.33 GHz and lost about 1 dB at 3.6 GHz. The wire loads and the snubber had not been
+counted when the squares were sized. We cut them to 15 um and 10 um, which moved the low
+peak to 3.50 GHz (signoff sim, sparam bench).
+
+Power-up transient stops at 100 C
+---------------------------------
+
+The 1 ms power-up of the bias bench stopped on "timestep too small" in Q1 at 100 C with the
+default reltol. ``reltol=1e-4`` in the sign-off configuration fixes it, and every bench runs
+with it.
+
+Cascode VCE above 1.4 V with slow HBTs at 2.4 V and 100 C
+---------------------------------------------------------
+
+The Q2 base current of slow HBTs drops across the cascode-base divider, so VCE1 falls and
+VCE2 rises. With the first divider VCE2 reached 1.389 V at ss_cold's process, 2.4 V and
+100 C (signoff sim, bias bench), close to the 1.4 V limit, and no locked row ran that case.
+We raised the tracking divider to 8 kohm over 14 kohm plus two diodes, which brought VCE2 to
+1.311 V, and added the project's own row ``vce_max_slow_hot``.
+
+Supply rejection of 17 dB from the base bias
+--------------------------------------------
+
+The first base bias used a constant-gm MOS reference (1:4 PMOS pair, NMOS mirror at
+L = 5 um) and gave 16.9 to 19.4 dB from 1 to 10 MHz (signoff sim, psrr bench). With the base
+bias alone on a quiet rail the whole LNA gave 51.8 dB at 3 MHz, so the base bias was the
+path. We found three causes, one after the other:
+
+* The reference current moved with the supply. A DC sweep gave a sensitivity
+  (dI/I)/(dV/V) of 0.092, or 20.7 dB. The hv NMOS has a channel-length coefficient of
+  0.014/V at L = 5 um, and the constant-gm loop roughly doubles it. We replaced the MOS core
+  with a delta-VBE core (one unit against eight, PTAT current), whose mirror errors are
+  divided by ln 8. The core's sensitivity fell to 0.011.
+* The 0.5 mA output PMOS coupled the rail through its Cgd and drain capacitance, and at
+  2.0 V it sat at the edge of saturation (VDS 0.30 V against VDSAT 0.335 V after a first
+  cascode try). We cascoded it and biased the cascode gate one 1.4 V VSG below the rail, so
+  the output device keeps about 0.5 V.
+* With a 5 pF dominant-pole capacitor on the Qr base the Qr loop was stable (82 degrees)
+  but its crossover of 21 MHz left the MIRROR node high-impedance above it, and the 30 MHz
+  rejection fell to 20 dB in the block bench. We put 0.5 pF across the 10 R_f leg instead,
+  so Qr stays diode-connected at high frequency (crossover 12 GHz, 97 degrees of phase
+  margin, 30 MHz rejection 54.5 dB in a block-bench copy).
+
+The final filter to the Q1 base went from 5 pF to 20 pF. The whole LNA now gives 37.4 dB at
+1 MHz and 41.0, 46.0, 48.5 and 68.0 dB at 3, 10, 30 and 100 MHz (signoff sim, psrr bench).
