@@ -14,8 +14,9 @@ test:
 blocks:
 	mkdir -p build/blocks
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
-	cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/base_bias.sp | tee base_bias.log
-	cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/base_bias_loop.sp | tee base_bias_loop.log
+	cd build/blocks && PDK=ihp-sg13g2 ngspice -b -o base_bias.log ../../benches/blocks/base_bias.sp
+	cd build/blocks && PDK=ihp-sg13g2 ngspice -b -o base_bias_loop.log ../../benches/blocks/base_bias_loop.sp
+	grep -h -E '^(ic1_ma|iref_ua|psrr_freq_hz|psrr_db|ref_loop_dc_db|ref_loop_max_db|mir_loop_dc_db|mir_unity_hz|mir_phase_margin_deg) = ' build/blocks/base_bias.log build/blocks/base_bias_loop.log
 
 NPN_SWEEP_DIR ?= build/npn_sweep
 

@@ -26,8 +26,9 @@ not results of this project. A second review of the plan added cases C1 to C3.
      - A supply tone of 1 to 6 MHz moves VCE1 through the cascode base. Cmu1 injection and
        Q1 self-heating then give 17 to 26 dB on that path, where only the Early effect had
        been budgeted.
-     - The cascode base divider is filtered to a pole near 60 kHz (5 kohm, 480 pF), and
-       the supply rejection is measured in a transient.
+     - The cascode base divider is filtered to a pole near 27 kHz (5 kohm, 480 pF of
+       cap_cmim over 0.7 nF of hv NMOS gate), and the supply rejection is measured in a
+       transient.
      - ``supply_rejection`` row, psrr bench, run first at 3 MHz
    * - R3
      - major

@@ -77,3 +77,31 @@ path. We found three causes, one after the other:
 
 The final filter to the Q1 base went from 5 pF to 20 pF. The whole LNA now gives 37.4 dB at
 1 MHz and 41.0, 46.0, 48.5 and 68.0 dB at 3, 10, 30 and 100 MHz (signoff sim, psrr bench).
+
+Cascode-base path at fast and cold
+----------------------------------
+
+With the base bias mended, the whole LNA gave 28.96 dB at 1 MHz at ff_hot's process, 2.4 V
+and -40 C (signoff run, psrr bench). With the cascode bias alone on a quiet rail the same run
+gave 36.9 dB, so the cascode-base divider was now the path. Its 480 pF put the pole near
+65 kHz, which passes about a fifteenth of the 0.2 VDD tracking at 1 MHz into VCE1. We put an
+hv NMOS gate under each cmim square, inverted by the 1.9 V cascode base. The full 1.9 nF gave
+35.3 dB but left VCE2 at 1.41 V 20 us after the 10 us ramp, because the cascode base had
+not settled. Half that gate area (1.2 nF in all, pole near 27 kHz) gives 33.8 dB at the same
+corner and keeps VCE2 at 1.34 V (signoff run, psrr and bias benches).
+
+Stalled operating points and power-up runs
+------------------------------------------
+
+The delta-VBE reference starts from a regenerative kick, and the first runs of the whole LNA
+with it stopped on "timestep too small" at -40 C and at 100 C on the 1 ms ramp, and the
+operating point of the noise and S-parameter benches failed at -40 C. Three changes together
+cleared every corner:
+
+* the start-up pull-down MS1 was cut from 2/1 um to 0.5/4 um, since the hard kick stalled
+  the cold power-up;
+* the sign-off options add a 1e13 ohm shunt at every node and a junction gmin of 1e-15;
+* the bias bench runs its two ramps one after the other on one copy of the LNA, with gear
+  integration. With two copies in one run the slow copy stalled at 0.87 V on a step forced
+  by the other. Gear is used in this bench only, and stability is shown by the loop-gain
+  deck and the S-parameters.
