@@ -48,8 +48,8 @@ XREF GATEP GATEP_LOOP VBEA VDDB VSS base_bias_reference
 XCGATE GATEP VDDB cap_cmim w=60u l=60u               ; holds the gate to the rail above 1 MHz
 
 * output copy, 10x MPB, cascoded
-* The cascode holds the drain of MOUT at a fixed depth below the rail. Without it MOUT sits at
-* the edge of saturation at 2.0 V, and its drain and Cgd couple the rail into the copy.
+* The cascode holds the drain of MOUT at a fixed depth below the rail, so the rail reaches the
+* copy through neither the drain capacitance nor the Cgd of MOUT.
 XMOUT SOURCE_CASCODE GATEP VDDB VDDB sg13_hv_pmos w=1600u l=10u ng=80 as=302p ad=301p ps=1633u pd=1630u
 XMCAS MIRROR CASCODE_GATE SOURCE_CASCODE SOURCE_CASCODE sg13_hv_pmos w=400u l=0.5u ng=20 as=76p ad=76p ps=430u pd=430u ; short, so its drain adds little to MIRROR
 
