@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 
-.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep
+.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep crossings
 
 # whole sign-off of the configuration, every corner and sample
 sim:
@@ -27,10 +27,14 @@ npn-sweep:
 iip3:
 	$(PYTHON) characterise/iip3.py --output characterise/iip3.txt
 
-# K and B1 against the Q1 emitter and Q2 base return inductance, outside CI
+# K and B1 against the Q1 emitter return inductance at ff_hot and -40 C, outside CI
 inductance-sweep:
 	$(PYTHON) characterise/inductance_sweep.py --output characterise/inductance_sweep.txt
 
 # K, mu, gain and match against the feedback resistor, outside CI
 feedback-sweep:
 	$(PYTHON) characterise/feedback_sweep.py --output characterise/feedback_sweep.txt
+
+# short benches at the crossings of process, passives, supply and temperature, outside CI
+crossings:
+	$(PYTHON) characterise/crossings.py --output characterise/crossings.txt

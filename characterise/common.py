@@ -21,14 +21,35 @@ from measure.wrdata import increasing, read  # noqa: E402
 LNA_DIR = ROOT / "lna"
 BLOCKS = ("coil", "cascode", "base_bias", "cascode_bias", "tank_bank", "rail_filter",
           "lna_core", "lna")
-TEMP = 27
-VDD = 2.2
-CORNER_LIBS = (
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-)
+
+class Corner:
+    """Model sections, supply and temperature of one sign-off corner."""
+
+    def __init__(self, name, hbt, mos, res, cap, vdd, temp):
+        self.name = name
+        self.libs = (("cornerHBT.lib", f"hbt_{hbt}"), ("cornerMOShv.lib", f"mos_{mos}"),
+                     ("cornerMOSlv.lib", f"mos_{mos}"), ("cornerRES.lib", f"res_{res}"),
+                     ("cornerCAP.lib", f"cap_{cap}"))
+        self.vdd = vdd
+        self.temp = temp
+
+    def describe(self, temp=None, vdd=None):
+        return (f"{self.name} ({self.libs[0][1]}, {self.libs[1][1]}, {self.libs[3][1]}, "
+                f"{self.libs[4][1]}), {self.vdd if vdd is None else vdd:g} V, "
+                f"{self.temp if temp is None else temp:g} C")
+
+
+CORNERS = {
+    "tt": Corner("tt", "typ", "tt", "typ", "typ", 2.2, 27),
+    "ss_cold": Corner("ss_cold", "wcs", "ss", "wcs", "wcs", 2.0, -40),
+    "ff_hot": Corner("ff_hot", "bcs", "ff", "bcs", "bcs", 2.4, 100),
+}
+TYPICAL = CORNERS["tt"]
+TEMP = TYPICAL.temp
+VDD = TYPICAL.vdd
+
+# the sign-off configuration's simulator options
+OPTIONS = ".option reltol=1e-4 rshunt=1e13 gmin=1e-15"
 BANDS = {"low": (3.4e9, 3.6e9), "high": (3.6e9, 3.8e9)}
 
 ERROR_PATTERNS = (
@@ -61,10 +82,12 @@ def prepare_run_dir(path):
     return run_dir
 
 
-def deck_header(title):
+def deck_header(title, corner=TYPICAL, temp=None, vdd=None):
     lines = [title]
-    lines += [f".lib {library} {section}" for library, section in CORNER_LIBS]
-    lines += [f".temp {TEMP}", f".param vdd={VDD}", ""]
+    lines += [f".lib {library} {section}" for library, section in corner.libs]
+    lines += [OPTIONS]
+    lines += [f".temp {corner.temp if temp is None else temp}",
+              f".param vdd={corner.vdd if vdd is None else vdd}", ""]
     return lines
 
 
@@ -151,9 +174,9 @@ def parse_number(text, what):
 
 # S-parameter decks
 
-def sparam_deck(title, name, overrides, start, stop, points):
+def sparam_deck(title, name, overrides, start, stop, points, corner=TYPICAL, temp=None):
     """Both band copies of the LNA on 50 ohm ports, driven the way the sign-off bench does."""
-    lines = deck_header(title)
+    lines = deck_header(title, corner, temp)
     lines += block_includes(overrides)
     lines += [
         "",

@@ -58,12 +58,16 @@ def state_figures(data, state, path):
 
     gain = db20(s21[band])
     match = db20(s11[band])
+    output_match = db20(s22[band])
+    isolation = db20(s12[band])
     stability = rollett_k(s11[span], s21[span], s12[span], s22[span])
     if not np.all(np.isfinite(stability)):
         raise MeasureError(f"{path}: S12 S21 is zero somewhere, so K has no finite value there")
     return {
         "s21_min_db": gain.min(),
         "s11_max_db": match.max(),
+        "s22_max_db": output_match.max(),
+        "s12_max_db": isolation.max(),
         "k_min": stability.min(),
         "b1_min": b1(s11[span], s21[span], s12[span], s22[span]).min(),
         "flat_db": gain.max() - gain.min(),
@@ -79,6 +83,8 @@ def figures(folder):
     worst = {
         "s21_min_db": min,
         "s11_max_db": max,
+        "s22_max_db": max,
+        "s12_max_db": max,
         "k_min": min,
         "b1_min": min,
         "flat_db": max,
@@ -94,6 +100,7 @@ def figures(folder):
         details.append(
             f"band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
             f"S21 {summary['s21_min_db']:.2f} dB min, S11 {summary['s11_max_db']:.2f} dB max, "
+            f"S22 {summary['s22_max_db']:.2f} dB max, S12 {summary['s12_max_db']:.2f} dB max, "
             f"K {summary['k_min']:.3f} min, B1 {summary['b1_min']:.3f} min, "
             f"ripple {summary['flat_db']:.2f} dB")
     return values, details

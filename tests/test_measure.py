@@ -159,6 +159,14 @@ def match_point(db):
     return (amplitude(db), DEFAULT[1], DEFAULT[2], DEFAULT[3])
 
 
+def output_point(db):
+    return (DEFAULT[0], DEFAULT[1], DEFAULT[2], amplitude(db))
+
+
+def reverse_point(db):
+    return (DEFAULT[0], DEFAULT[1], amplitude(db), DEFAULT[3])
+
+
 class SparamTest(Folder):
     def write_state(self, state, points, **grid):
         frequency, (s11, s21, s12, s22) = sweep(points, **grid)
@@ -174,10 +182,12 @@ class SparamTest(Folder):
 
     def test_worst_of_both_states(self):
         # Points are placed in the low band (k 68 to 72) and moved up by 4 for the high band.
-        first = {70: gain_point(13.2), 68: match_point(-9.5), 2: MISMATCHED[:4]}
-        second = {70: gain_point(14.1), 72: match_point(-11), 400: MATCHED[:4]}
-        expected = {"s21_min_db": 13.2, "s11_max_db": -9.5, "k_min": 1.06, "b1_min": 0.75,
-                    "flat_db": 1.8}
+        first = {70: gain_point(13.2), 68: match_point(-9.5), 71: output_point(-7),
+                 69: reverse_point(-30), 2: MISMATCHED[:4]}
+        second = {70: gain_point(14.1), 72: match_point(-11), 71: output_point(-9),
+                  69: reverse_point(-25), 400: MATCHED[:4]}
+        expected = {"s21_min_db": 13.2, "s11_max_db": -9.5, "s22_max_db": -7,
+                    "s12_max_db": -25, "k_min": 1.06, "b1_min": 0.75, "flat_db": 1.8}
         for low, high in ((first, second), (second, first)):
             with self.subTest(worst="low" if low is first else "high"):
                 self.write_state("low", low)
@@ -195,9 +205,12 @@ class SparamTest(Folder):
         result = run_command("sparam", environment={"SIGNOFF_DIR": self.folder})
         self.assertEqual(result.returncode, 0, result.stderr)
         values = parse_figures(result.stdout)
-        self.assertEqual(list(values), ["s21_min_db", "s11_max_db", "k_min", "b1_min", "flat_db"])
+        self.assertEqual(list(values), ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db",
+                                        "k_min", "b1_min", "flat_db"])
         self.assertAlmostEqual(values["s21_min_db"], 15, places=5)
         self.assertAlmostEqual(values["s11_max_db"], -20, places=5)
+        self.assertAlmostEqual(values["s22_max_db"], -20, places=5)
+        self.assertAlmostEqual(values["s12_max_db"], -40, places=5)
         self.assertAlmostEqual(values["flat_db"], 1, places=5)
 
     def test_bad_input_fails(self):

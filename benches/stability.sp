@@ -1,0 +1,48 @@
+LNA stability with the Q1 emitter return swept
+.include $ROOT/lna/lna_core.spice
+.include $ROOT/lna/lna.spice
+
+* supplies, 0.5 ohm and 1 nH each
+Vsupply_low supply_low 0 {vdd}
+Rlead_low supply_low lead_low 0.5
+Llead_low lead_low vdd_low 1n
+Vsupply_high supply_high 0 {vdd}
+Rlead_high supply_high lead_high 0.5
+Llead_high lead_high vdd_high 1n
+
+* BAND driven low and high through 1 kohm
+Vband_low band_drive_low 0 0
+Rband_low band_drive_low band_low 1k
+Vband_high band_drive_high 0 {vdd}
+Rband_high band_drive_high band_high 1k
+
+Xlow rfin_low rfout_low band_low vdd_low 0 lna emitter_return={emitter_return}
+Xhigh rfin_high rfout_high band_high vdd_high 0 lna emitter_return={emitter_return}
+
+* 50 ohm ports
+Vport1 rfin_low 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout_low 0 dc 0 ac 0 portnum 2 z0 50
+Vport3 rfin_high 0 dc 0 ac 0 portnum 3 z0 50
+Vport4 rfout_high 0 dc 0 ac 0 portnum 4 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 10 MHz steps: 20 points in each band, K and B1 up to 20 GHz
+sp lin 1991 0.1e9 20e9
+
+let s11 = S_1_1
+let s21 = S_2_1
+let s12 = S_1_2
+let s22 = S_2_2
+wrdata sp_low.txt s11 s21 s12 s22
+
+let s11 = S_3_3
+let s21 = S_4_3
+let s12 = S_3_4
+let s22 = S_4_4
+wrdata sp_high.txt s11 s21 s12 s22
+.endc
+.end
