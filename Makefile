@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 
-.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep crossings
+.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings
 
 # whole sign-off of the configuration, every corner and sample
 sim:
@@ -10,12 +10,14 @@ sim:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# shortest bench of the base bias, standalone at tt
+# shortest benches of the two bias blocks, standalone at tt
 blocks:
 	mkdir -p build/blocks
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
 	cd build/blocks && PDK=ihp-sg13g2 ngspice -b -o base_bias.log ../../benches/blocks/base_bias.sp
 	cd build/blocks && PDK=ihp-sg13g2 ngspice -b -o base_bias_loop.log ../../benches/blocks/base_bias_loop.sp
+	cd build/blocks && PDK=ihp-sg13g2 ngspice -b -o cascode_bias.log ../../benches/blocks/cascode_bias.sp
+	grep -h -E '^(casc_v|a_v|vce_qd_v|supply_casc_1meg|supply_casc_3meg|qd_loop_dc_db|qd_loop_max_db|qd_unity_hz|qd_phase_margin_deg) = ' build/blocks/cascode_bias.log
 	grep -h -E '^(ic1_ma|iref_ua|psrr_freq_hz|psrr_db|ref_loop_dc_db|ref_loop_max_db|mir_loop_dc_db|mir_unity_hz|mir_phase_margin_deg) = ' build/blocks/base_bias.log build/blocks/base_bias_loop.log
 
 NPN_SWEEP_DIR ?= build/npn_sweep
@@ -38,3 +40,47 @@ feedback-sweep:
 # short benches at the crossings of process, passives, supply and temperature, outside CI
 crossings:
 	$(PYTHON) characterise/crossings.py --output characterise/crossings.txt
+
+# drawn core, KLayout with the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard lna/*.spice)
+
+layout: build/gds/lna_core.gds
+
+# the scripts take every size from the block netlists
+build/gds/lna_core.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	klayout -zz -r layout/lna_core.py -rd out=$@
+
+# Magic's full DRC of the drawn core on the kit's tech
+# The kit's PCells are read with gds readonly, so Magic keeps their layers as drawn. The core is
+# checked flat: checked cell by cell, a device cell misses the substrate ties of its parent.
+define MAGIC_DRC
+gds readonly true
+gds read build/gds/lna_core.gds
+load lna_core
+select top cell
+flatten lna_core_flat
+load lna_core_flat
+select top cell
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set total 0
+foreach {why boxes} [drc listall why] {
+    foreach area $$boxes {
+        incr total
+        puts [format "rule: %s at (%.3f, %.3f) um" $$why [lindex $$area 0] [lindex $$area 1]]
+    }
+}
+puts "magic drc errors: $$total"
+quit -noprompt
+endef
+export MAGIC_DRC
+
+magic-drc: build/gds/lna_core.gds
+	echo "$$MAGIC_DRC" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc > build/gds/lna_core.magic-drc.log 2>&1
+	grep -E '^(rule: |magic drc errors: )' build/gds/lna_core.magic-drc.log
+	grep -q '^magic drc errors: 0$$' build/gds/lna_core.magic-drc.log

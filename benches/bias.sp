@@ -21,14 +21,16 @@ Xdut rfin rfout band vdd 0 lna
 .control
 set num_threads=1
 save supply vdd i(Vsupply) l.xdut.xle.l1#branch
-save xdut.emit xdut.tank xdut.xcore.xcascode.c1 xdut.xcore.xcascode_bias.diode xdut.xcore.xcascode_bias.middle xdut.xcore.xbase_bias.xopen.mirror
+save xdut.emit xdut.tank xdut.xcore.xcascode.c1 xdut.xcore.xcascode_bias.xopen.diode xdut.xcore.xbase_bias.xopen.mirror
 + xdut.xcore.xbase_bias.gatep xdut.xcore.xbase_bias.xopen.vbea xdut.xcore.xbase_bias.xopen.xref.degen xdut.xcore.xbase_bias.xopen.cascode_gate
++ xdut.xcore.xbase_bias.xopen.xref.core xdut.xcore.xbase_bias.xopen.copy xdut.xcore.xbase_bias.xopen.xref.gdiode
 
 * Each ramp is its own run. Two copies in one run stalled the 1 ms ramp at 100 C on a
 * time step forced by the other copy. Figures cross from one run to the next as shell
 * variables, because vectors stay with the plot of their run.
 set vce_max_text = 0
 set vce_min_text = 10
+set vce_peak_text = 0
 
 * 10 us ramp, Ic1 20 us after it from the emitter coil current (Ic1 plus the small Ib1)
 tran 100n 40u 0 200n
@@ -39,18 +41,20 @@ meas tran ic_now find ie at=30u
 let ic_ma = 1e3 * ic_now
 set ic_fast_text = "$&ic_ma"
 
-* VCE of every HBT over the settled end
+* VCE of every HBT over the settled end, and its highest instantaneous value over the whole
+* run, ramp included (vce_peak_v, the safe-operating figure of the power-up)
 let vce_max_v = $vce_max_text
 let vce_min_v = $vce_min_text
 let vce_q1 = v(xdut.xcore.xcascode.c1) - v(xdut.emit)
 let vce_q2 = v(xdut.tank) - v(xdut.xcore.xcascode.c1)
-let vce_diode_upper = v(xdut.xcore.xcascode_bias.diode) - v(xdut.xcore.xcascode_bias.middle)
-let vce_diode_lower = v(xdut.xcore.xcascode_bias.middle)
+let vce_casc_diode = v(xdut.xcore.xcascode_bias.xopen.diode)
 let vce_mirror = v(xdut.xcore.xbase_bias.xopen.mirror)
 let vce_core_unit = v(xdut.xcore.xbase_bias.xopen.vbea)
-let vce_core_eight = v(xdut.xcore.xbase_bias.gatep) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
-let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.cascode_gate)
-foreach device vce_q1 vce_q2 vce_diode_upper vce_diode_lower vce_mirror vce_core_unit vce_core_eight vce_cascode_sink
+let vce_core_eight = v(xdut.xcore.xbase_bias.xopen.xref.core) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
+let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.copy)
+let vce_gate_diode = v(xdut.xcore.xbase_bias.xopen.xref.gdiode)
+let vce_peak_v = $vce_peak_text
+foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink vce_gate_diode
   meas tran settled avg {$device} from=30u to=40u
   echo fast $device settled $&settled
   if settled > vce_max_v
@@ -59,9 +63,15 @@ foreach device vce_q1 vce_q2 vce_diode_upper vce_diode_lower vce_mirror vce_core
   if settled < vce_min_v
     let vce_min_v = settled
   end
+  let peak = vecmax({$device})
+  echo fast $device peak $&peak
+  if peak > vce_peak_v
+    let vce_peak_v = peak
+  end
 end
 set vce_max_text = "$&vce_max_v"
 set vce_min_text = "$&vce_min_v"
+set vce_peak_text = "$&vce_peak_v"
 
 * 1 ms ramp
 alter @Vsupply[pwl] = [ 0 0 1m $supply_text ]
@@ -83,13 +93,14 @@ let vce_max_v = $vce_max_text
 let vce_min_v = $vce_min_text
 let vce_q1 = v(xdut.xcore.xcascode.c1) - v(xdut.emit)
 let vce_q2 = v(xdut.tank) - v(xdut.xcore.xcascode.c1)
-let vce_diode_upper = v(xdut.xcore.xcascode_bias.diode) - v(xdut.xcore.xcascode_bias.middle)
-let vce_diode_lower = v(xdut.xcore.xcascode_bias.middle)
+let vce_casc_diode = v(xdut.xcore.xcascode_bias.xopen.diode)
 let vce_mirror = v(xdut.xcore.xbase_bias.xopen.mirror)
 let vce_core_unit = v(xdut.xcore.xbase_bias.xopen.vbea)
-let vce_core_eight = v(xdut.xcore.xbase_bias.gatep) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
-let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.cascode_gate)
-foreach device vce_q1 vce_q2 vce_diode_upper vce_diode_lower vce_mirror vce_core_unit vce_core_eight vce_cascode_sink
+let vce_core_eight = v(xdut.xcore.xbase_bias.xopen.xref.core) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
+let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.copy)
+let vce_gate_diode = v(xdut.xcore.xbase_bias.xopen.xref.gdiode)
+let vce_peak_v = $vce_peak_text
+foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink vce_gate_diode
   meas tran settled avg {$device} from=1.0m to=1.1m
   echo slow $device settled $&settled
   if settled > vce_max_v
@@ -98,13 +109,20 @@ foreach device vce_q1 vce_q2 vce_diode_upper vce_diode_lower vce_mirror vce_core
   if settled < vce_min_v
     let vce_min_v = settled
   end
+  let peak = vecmax({$device})
+  echo slow $device peak $&peak
+  if peak > vce_peak_v
+    let vce_peak_v = peak
+  end
 end
 set vce_max_text = "$&vce_max_v"
 set vce_min_text = "$&vce_min_v"
+set vce_peak_text = "$&vce_peak_v"
 
 echo ic1_ma = $&ic1_ma
 echo supply_mw = $&supply_mw
 echo vce_max_v = $vce_max_text
 echo vce_min_v = $vce_min_text
+echo vce_peak_v = $vce_peak_text
 .endc
 .end

@@ -1,4 +1,4 @@
-* LNA core: the five blocks, supply decoupling and estimated wire loads
+* LNA core: the five blocks and the supply decoupling
 .subckt lna_core IN EMIT TANK OUT BAND VDD VSS CGND
 Xcascode IN EMIT TANK OUT BIAS CASC VSS cascode
 Xbase_bias BIAS VDDB VSS base_bias
@@ -11,12 +11,4 @@ Xdecouple1 VDD VSS cap_cmim w=63u l=63u
 Xdecouple2 VDD VSS cap_cmim w=63u l=63u
 Xdecouple3 VDD VSS cap_cmim w=63u l=63u
 Xdecouple4 VDD VSS cap_cmim w=63u l=63u
-
-* wire loads, estimated until the core is drawn
-Xwire_in IN VSS cparasitic c=20f
-Xwire_bias BIAS VSS cparasitic c=10f
-Xwire_emit EMIT VSS cparasitic c=10f
-Xwire_tank TANK VSS cparasitic c=25f
-Xwire_out OUT VSS cparasitic c=20f
-Xwire_casc CASC VSS cparasitic c=10f
 .ends lna_core

@@ -6,12 +6,14 @@ Base bias: loop gain of the delta-VBE reference and of the Qr mirror loop
 .include ../../lna/base_bias.spice
 
 .temp 27
+* the sign-off options, without which the operating point of the collector cascodes fails
+.option reltol=1e-4 rshunt=1e13 gmin=1e-15
 
 * Each loop is opened with 1 GH (closed at DC, open from 1 kHz) and driven through 1 F.
 * The return side keeps the load it drives in use: the gate of MPA for the reference loop,
 * the two Qr bases for the mirror loop. The Qr replica is biased from its own source, set
 * to the Qr base voltage after the operating point, so no DC flows through the 10 R_f leg.
-* VBIC's self-heating term has the wrong sign in small-signal analysis. At the 50 uA and
+* VBIC's self-heating term has the wrong sign in small-signal analysis. At the 35 uA and
 * 0.5 mA of these loops its effect on the loop gain is negligible.
 
 VSUPPLY VDDB 0 2.2
@@ -21,7 +23,7 @@ XOPEN_REF BIAS_REF GATEP_REF GATEP_LOOP_REF QBASE_REF QBASE_REF VDDB 0 base_bias
 LBREAK_REF GATEP_REF GATEP_LOOP_REF 1G
 CINJECT_REF INJECT_REF GATEP_LOOP_REF 1
 VINJECT_REF INJECT_REF 0 DC 0 AC 1
-XGATE_LOAD_REF GATE_LOAD_DRAIN_REF GATEP_REF VDDB VDDB sg13_hv_pmos w=160u l=10u ng=8 as=31.2p ad=30.4p ps=166.9u pd=163.8u
+XGATE_LOAD_REF GATE_LOAD_DRAIN_REF GATEP_REF VDDB VDDB sg13_hv_pmos w=160u l=10u ng=8 as=30.4p ad=30.4p ps=163u pd=163u
 VGATE_LOAD_REF GATE_LOAD_DRAIN_REF 0 0.77
 XQ1A_REF COLLECTOR_REF BIAS_REF 0 0 npn13G2 Nx=5
 XQ1B_REF COLLECTOR_REF BIAS_REF 0 0 npn13G2 Nx=5
