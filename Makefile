@@ -82,5 +82,4 @@ export MAGIC_DRC
 
 magic-drc: build/gds/lna_core.gds
 	echo "$$MAGIC_DRC" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc > build/gds/lna_core.magic-drc.log 2>&1
-	grep -E '^(rule: |magic drc errors: )' build/gds/lna_core.magic-drc.log
-	grep -q '^magic drc errors: 0$$' build/gds/lna_core.magic-drc.log
+	$(PYTHON) layout/magic_drc_check.py build/gds/lna_core.magic-drc.log signoff/pending

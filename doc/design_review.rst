@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. Each
 finding below has its failing case, the fix taken into the design and the run that covers
 it. Figures quoted in the failing cases are the reviewers' hand calculations and trial decks,
-not results of this project. A second review of the plan added cases C1 to C3.
+not results of this project. A second review of the plan added cases C1 to C3, and a review
+of the first circuit added D1 to D6.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +142,52 @@ not results of this project. A second review of the plan added cases C1 to C3.
      - The cascode-base decoupling has its own ground port (CGND) through cascode_bias and
        lna_core, and lna.spice returns it to ground through the 0.1 nH estimate.
      - ``k_factor`` and ``b1`` rows, ``make inductance-sweep``
+   * - D1
+     - blocker
+     - At ff_hot and -40 C K was 1.08 with 0.1 nH in the Q1 emitter return, 0.81 with
+       0.05 nH and 0.49 with none. A capacitance extraction holds no inductance, so the
+       extracted run could not see a shorter return.
+     - The stated emitter coil is 0.2 nH and carries the degeneration, and the return is an
+       uncertain 0 to 0.1 nH on top. The feedback resistor went to about 6.5 kohm, Cex to
+       0.5 pF and Lb to 2.85 nH. K is 1.64 at worst with no return (schematic).
+     - ``k_factor_return`` and ``b1_return`` rows (stability bench, return at 0 and
+       0.1 nH), ``make inductance-sweep`` at ff_hot and -40 C
+   * - D2
+     - major
+     - At every power-up the cascode base lagged the supply by about 6 us, so VCE2 peaked at
+       2.12 V at ss, 2.4 V and 100 C, above the kit's 1.6 V safe-operating check. The
+       delta-VBE core and the cascode-gate copy of the base bias reached 2.2 V too, since
+       their collectors sat at the rail while the reference was off.
+     - The cascode base is fed through a two-pole filter with a ramp lag of about 2.5 us,
+       and the core and copy collectors have hv NMOS cascodes whose gate stays low until
+       the rail is up. The peak is 1.51 V at worst (ff_hot, 2.4 V, -40 C, schematic).
+     - ``vce_peak`` row (bias bench, every HBT over both ramps, ss and ff at 2.4 V, -40 and
+       100 C)
+   * - D3
+     - blocker
+     - About 371,000 um2 of MIM, twice the kit's MIM.gR for a whole chip.
+     - The cascode-base filter, the rail filter and part of the bias decoupling are hv NMOS
+       gate. Tracking is kept at 0.72 of the rail through a 4.5 kohm divider, and the base
+       current of Q2 is compensated by a base resistor on the divider diode. The drawn core
+       holds about 37,000 um2 of MIM, a fifth of MIM.gR.
+     - DRC of the drawn core, MIM area in the README
+   * - D4
+     - minor
+     - Comments and documents disagreed with the devices and runs (feedback resistor value,
+       cascode-base tracking, mismatch sample count).
+     - Each size comment and figure was brought in line with its device and run.
+     - reading
+   * - D5
+     - minor
+     - At ss, 2.0 V and 100 C the cascode-gate copy sat at 0.40 V with its base-collector
+       junction forward-biased by 0.31 V, and the PMOS cascode had 60 mV over VDSAT.
+     - The cascode-gate diode has the length of the PMOS cascode, so the output device's VDS
+       follows its VDSAT, and the core current is 35 uA with a 15 times output copy. The copy
+       now sits at 0.56 V and the cascode has 0.23 V over VDSAT at that point.
+     - ``make crossings`` (slow_hot_low)
+   * - D6
+     - minor
+     - S22 was -6.8 dB at tt and -3.0 dB at ff_hot and -40 C.
+     - The output series capacitor is 0.5 pF and the shunt coil 4 nH. S22 is -6.9 dB at tt
+       and -5.7 dB at worst, still above the -10 dB stretch goal.
+     - ``s22_stretch`` row (printed, gates nothing)

@@ -105,3 +105,60 @@ cleared every corner:
   integration. With two copies in one run the slow copy stalled at 0.87 V on a step forced
   by the other. Gear is used in this bench only, and stability is shown by the loop-gain
   deck and the S-parameters.
+
+Stability that rested on the emitter-return estimate
+----------------------------------------------------
+
+The first circuit had a 0.15 nH emitter coil and counted on a further 0.1 nH estimate for the
+Q1 emitter return. With the return at 0.05 nH K fell to 0.80 at ff_hot and -40 C, and to
+0.49 with no return at all (signoff sim, stability bench with the return swept). A
+capacitance extraction holds no inductance, so the extracted run could never have shown a
+shorter return than the one guessed.
+
+The degeneration that stability needs now sits in the stated coil, and the return is treated
+as anywhere from 0 to 0.1 nH on top of it. The feedback resistor went from 19.2 to 25 squares
+(about 6.5 kohm), which did most of the work: with the 0.25 nH coil it took K at zero return
+from 1.05 to 1.45. A larger Cex (0.5 pF) then let the coil come down to 0.2 nH with Lb at
+2.85 nH, so S11 stays near -12 dB or better across the whole return range. The output match
+moved to 0.5 pF and 4 nH, which took S22 at ff_hot from -3.1 to -8.7 dB. K is now 1.64 at
+worst (ff_hot, -40 C, no return), and the rows ``k_factor_return`` and ``b1_return`` hold
+both ends of the range at every corner. ``make inductance-sweep`` records the sweep of the
+return alone at that corner.
+
+Cascode base lagging the supply at power-up
+-------------------------------------------
+
+The first cascode-base bias charged 1.2 nF through a 5 kohm divider (tau about 6 us), so the
+cascode base was about 0.85 V short of its final value when Q1 turned on at the end of a
+10 us ramp. VCE2 reached 2.12 V at ss, 2.4 V and 100 C, against the kit's 1.6 V safe-operating
+check, and the block's 320,000 um2 of MIM was above what rule MIM.gR allows for a whole chip.
+
+A fast cascode base showed a second limit. The base bias turns Q1 on a little after the ramp
+ends, and until then the Q1 collector floats below the cascode base. The BIAS edge then lifts
+that collector through Cmu, so a cascode base that had already settled put 1.66 V across Q1 at
+ff and -40 C. A divider with two diodes made this worse, since it set the cascode base 0.3 V
+higher cold than hot.
+
+We replaced the block with a one-diode divider (0.72 of the rail, 4.5 kohm) and a two-pole RC
+filter of 220 pF, 3 kohm and 200 pF, all hv NMOS gate (95,400 um2, no MIM). A 4.9 Mohm base
+resistor on the diode offsets the drop of the Q2 base current where beta is low. For the same
+rejection at 1 MHz two poles need far less delay than one, so the ramp lag is about 2.5 us
+(signoff sim, bias and psrr benches).
+
+Base-bias HBTs at the rail during the ramp
+------------------------------------------
+
+With the cascode base mended, the new peak-VCE row still read 1.92 to 2.22 V (signoff sim,
+bias bench). The delta-VBE core units and the cascode-gate copy had their collectors on
+GATEP and CASCODE_GATE, which sit at the rail while the reference is off. We gave both an hv
+NMOS cascode whose gate is one VBE and one narrow VGS above ground.
+
+Our first gate feed was a leg of the PMOS mirror. It kept the gate low until the mirror ran,
+but it cost 7 dB of supply rejection (31.5 dB at tt and -40 C against 38.8 dB before), and
+removing either cascode alone did not bring it back. Fed from the rail through 140 kohm of
+rhigh instead, the gate stack gives 38.3 dB at worst and a peak of 1.51 V. A wide diode NMOS
+in the stack left the core units at 0.34 V at ss, 2.0 V and 100 C, so the diode is narrow and
+holds them at 0.51 V there.
+
+The loop-gain deck of the base bias lost its operating point with the cascodes in place. It
+now runs with the sign-off options (reltol, rshunt, gmin), as the whole-LNA benches do.
