@@ -21,9 +21,8 @@ Xdut rfin rfout band vdd 0 lna
 .control
 set num_threads=1
 save supply vdd i(Vsupply) l.xdut.xle.l1#branch
-save xdut.emit xdut.tank xdut.xcore.xcascode.c1 xdut.xcore.xcascode_bias.xopen.diode xdut.xcore.xbase_bias.xopen.mirror
-+ xdut.xcore.xbase_bias.gatep xdut.xcore.xbase_bias.xopen.vbea xdut.xcore.xbase_bias.xopen.xref.degen xdut.xcore.xbase_bias.xopen.cascode_gate
-+ xdut.xcore.xbase_bias.xopen.xref.core xdut.xcore.xbase_bias.xopen.copy xdut.xcore.xbase_bias.xopen.xref.gdiode
+save xdut.emit xdut.tank xdut.xcore.c1 xdut.xcore.diode xdut.xcore.mirror
++ xdut.xcore.gatep xdut.xcore.vbea xdut.xcore.degen xdut.xcore.cascode_gate
 
 * Each ramp is its own run. Two copies in one run stalled the 1 ms ramp at 100 C on a
 * time step forced by the other copy. Figures cross from one run to the next as shell
@@ -45,16 +44,15 @@ set ic_fast_text = "$&ic_ma"
 * run, ramp included (vce_peak_v, the safe-operating figure of the power-up)
 let vce_max_v = $vce_max_text
 let vce_min_v = $vce_min_text
-let vce_q1 = v(xdut.xcore.xcascode.c1) - v(xdut.emit)
-let vce_q2 = v(xdut.tank) - v(xdut.xcore.xcascode.c1)
-let vce_casc_diode = v(xdut.xcore.xcascode_bias.xopen.diode)
-let vce_mirror = v(xdut.xcore.xbase_bias.xopen.mirror)
-let vce_core_unit = v(xdut.xcore.xbase_bias.xopen.vbea)
-let vce_core_eight = v(xdut.xcore.xbase_bias.xopen.xref.core) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
-let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.copy)
-let vce_gate_diode = v(xdut.xcore.xbase_bias.xopen.xref.gdiode)
+let vce_q1 = v(xdut.xcore.c1) - v(xdut.emit)
+let vce_q2 = v(xdut.tank) - v(xdut.xcore.c1)
+let vce_casc_diode = v(xdut.xcore.diode)
+let vce_mirror = v(xdut.xcore.mirror)
+let vce_core_unit = v(xdut.xcore.vbea)
+let vce_core_eight = v(xdut.xcore.gatep) - v(xdut.xcore.degen)
+let vce_cascode_sink = v(xdut.xcore.cascode_gate)
 let vce_peak_v = $vce_peak_text
-foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink vce_gate_diode
+foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink
   meas tran settled avg {$device} from=30u to=40u
   echo fast $device settled $&settled
   if settled > vce_max_v
@@ -91,16 +89,15 @@ let supply_mw = 1e3 * power
 
 let vce_max_v = $vce_max_text
 let vce_min_v = $vce_min_text
-let vce_q1 = v(xdut.xcore.xcascode.c1) - v(xdut.emit)
-let vce_q2 = v(xdut.tank) - v(xdut.xcore.xcascode.c1)
-let vce_casc_diode = v(xdut.xcore.xcascode_bias.xopen.diode)
-let vce_mirror = v(xdut.xcore.xbase_bias.xopen.mirror)
-let vce_core_unit = v(xdut.xcore.xbase_bias.xopen.vbea)
-let vce_core_eight = v(xdut.xcore.xbase_bias.xopen.xref.core) - v(xdut.xcore.xbase_bias.xopen.xref.degen)
-let vce_cascode_sink = v(xdut.xcore.xbase_bias.xopen.copy)
-let vce_gate_diode = v(xdut.xcore.xbase_bias.xopen.xref.gdiode)
+let vce_q1 = v(xdut.xcore.c1) - v(xdut.emit)
+let vce_q2 = v(xdut.tank) - v(xdut.xcore.c1)
+let vce_casc_diode = v(xdut.xcore.diode)
+let vce_mirror = v(xdut.xcore.mirror)
+let vce_core_unit = v(xdut.xcore.vbea)
+let vce_core_eight = v(xdut.xcore.gatep) - v(xdut.xcore.degen)
+let vce_cascode_sink = v(xdut.xcore.cascode_gate)
 let vce_peak_v = $vce_peak_text
-foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink vce_gate_diode
+foreach device vce_q1 vce_q2 vce_casc_diode vce_mirror vce_core_unit vce_core_eight vce_cascode_sink
   meas tran settled avg {$device} from=1.0m to=1.1m
   echo slow $device settled $&settled
   if settled > vce_max_v

@@ -158,9 +158,10 @@ of the first circuit added D1 to D6.
        2.12 V at ss, 2.4 V and 100 C, above the kit's 1.6 V safe-operating check. The
        delta-VBE core and the cascode-gate copy of the base bias reached 2.2 V too, since
        their collectors sat at the rail while the reference was off.
-     - The cascode base is fed through a two-pole filter with a ramp lag of about 2.5 us,
-       and the core and copy collectors have hv NMOS cascodes whose gate stays low until
-       the rail is up. The peak is 1.51 V at worst (ff_hot, 2.4 V, -40 C, schematic).
+     - The cascode base is fed through a two-pole filter with a ramp lag of about 2.5 us, so
+       Q1 and Q2 peak at 1.50 V or less. The base-bias core and copy still reach about
+       2.2 V while the reference is off. Four fixes each lost another row, so the row is
+       open (see the design failure notes).
      - ``vce_peak`` row (bias bench, every HBT over both ramps, ss and ff at 2.4 V, -40 and
        100 C)
    * - D3

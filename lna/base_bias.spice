@@ -1,7 +1,7 @@
 * Base bias of the input device
 
 * delta-VBE reference, PTAT current so that gm of the input device stays constant
-.subckt base_bias_reference GATEP GATEP_LOOP VBEA CGATE VDDB VSS
+.subckt base_bias_reference GATEP GATEP_LOOP VBEA DEGEN VDDB VSS
 
 * PMOS mirror, 1:1
 XMPA VBEA GATEP_LOOP VDDB VDDB sg13_hv_pmos w=160u l=10u ng=8 as=30.4p ad=30.4p ps=163u pd=163u ; L=10u for output resistance
@@ -10,23 +10,14 @@ XMPB GATEP GATEP VDDB VDDB sg13_hv_pmos w=160u l=10u ng=8 as=30.4p ad=30.4p ps=1
 * core, one unit against eight
 XQA VBEA VBEA VSS VSS npn13G2 Nx=1
 * XQB as eight Nx=1 units around XQA, for a common centroid
-XQB1 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB2 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB3 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB4 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB5 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB6 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB7 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XQB8 CORE VBEA DEGEN VSS npn13G2 Nx=1
-XMNB GATEP CGATE CORE VSS sg13_hv_nmos w=20u l=1u ng=2 as=3.8p ad=3.4p ps=23.8u pd=21.4u ; collector cascode
-
-* collector cascode gate, one VBE and one narrow VGS above ground
-* While the core is off, GATEP and CASCODE_GATE sit at the rail, and the core and copy HBTs
-* reached 2.2 V during a fast ramp. The cascodes hold their collectors near one VBE. The gate
-* is fed from the rail: a leg of the PMOS mirror here cost 7 dB of supply rejection.
-XRG VDDB CGATE VSS rhigh w=0.5u l=50u                ; about 140 kohm
-XMNG CGATE CGATE GDIODE VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow, so the cascodes keep their HBTs above 0.5 V hot
-XQG GDIODE GDIODE VSS VSS npn13G2 Nx=1
+XQB1 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB2 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB3 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB4 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB5 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB6 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB7 GATEP VBEA DEGEN VSS npn13G2 Nx=1
+XQB8 GATEP VBEA DEGEN VSS npn13G2 Nx=1
 XRPTAT DEGEN VSS VSS rppd w=2u l=12u b=0             ; VT ln(8)/35 uA, about 1.6 kohm
 
 * start-up
@@ -80,9 +71,9 @@ XCF4 FILT VSS cap_cmim w=58u l=58u
 
 * whole block with both local loops brought out
 * In use GATEP_LOOP is tied to GATEP and QBASE_DRIVE to QBASE. The loop-gain bench opens them.
-.subckt base_bias_open BIAS GATEP GATEP_LOOP QBASE_DRIVE QBASE VDDB VSS
+.subckt base_bias_open BIAS GATEP GATEP_LOOP QBASE_DRIVE QBASE MIRROR VBEA DEGEN CASCODE_GATE VDDB VSS
 
-XREF GATEP GATEP_LOOP VBEA CGATE VDDB VSS base_bias_reference
+XREF GATEP GATEP_LOOP VBEA DEGEN VDDB VSS base_bias_reference
 XCGATE GATEP VDDB cap_cmim w=60u l=60u               ; holds the gate to the rail above 1 MHz
 
 * output copy, 15x MPB, cascoded
@@ -97,13 +88,13 @@ XMCAS MIRROR CASCODE_GATE SOURCE_CASCODE SOURCE_CASCODE sg13_hv_pmos w=400u l=0.
 * MCB has the length of MCAS, so the difference of their VSG, which is the VDS of MOUT, follows
 * the VDSAT of MOUT over process and temperature.
 XMCB CASCODE_GATE CASCODE_GATE VDDB VDDB sg13_hv_pmos w=2.6u l=0.5u ng=1 as=0.88p ad=0.88p ps=5.88u pd=5.88u
-XMNCB CASCODE_GATE CGATE COPY VSS sg13_hv_nmos w=20u l=1u ng=2 as=3.8p ad=3.4p ps=23.8u pd=21.4u ; collector cascode
-XQCB COPY VBEA VSS VSS npn13G2 Nx=1             ; copy of the core current
+XQCB CASCODE_GATE VBEA VSS VSS npn13G2 Nx=1             ; copy of the core current
 XCCB CASCODE_GATE VDDB cap_cmim w=30u l=30u
 
 XMIR MIRROR QBASE_DRIVE QBASE BIAS VSS base_bias_mirror
 .ends base_bias_open
 
-.subckt base_bias BIAS VDDB VSS
-XOPEN BIAS GATEP GATEP QBASE QBASE VDDB VSS base_bias_open
+* inner nets as ports, so that benches probe them by one name in the schematic and the extraction
+.subckt base_bias BIAS GATEP MIRROR VBEA DEGEN CASCODE_GATE VDDB VSS
+XOPEN BIAS GATEP GATEP QBASE QBASE MIRROR VBEA DEGEN CASCODE_GATE VDDB VSS base_bias_open
 .ends base_bias

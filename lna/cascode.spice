@@ -1,5 +1,5 @@
 * Cascode gain stage with OUT-to-IN shunt feedback
-.subckt cascode IN EMIT TANK OUT BIAS CASC VSS
+.subckt cascode IN EMIT TANK OUT BIAS CASC C1 VSS
 
 * Q1: 4 x Nx=5 at 1.25 mA each, Rb + rE near 7 ohm for the noise budget
 XQ1a C1 BIAS EMIT VSS npn13G2 Nx=5

@@ -1,5 +1,5 @@
 * Cascode base bias, tracking part of the rail
-.subckt cascode_bias_open CASC DB DB_LOOP VDDB VSS CGND
+.subckt cascode_bias_open CASC DIODE DB DB_LOOP VDDB VSS CGND
 
 * divider, A = 0.72 VDDB + 0.28 V(DIODE), Thevenin 4.5 kohm
 * One diode rather than two keeps CASC nearly flat in temperature. With two, CASC stood 0.3 V
@@ -28,6 +28,6 @@ XMCC CGND CASC CGND VSS sg13_hv_nmos w=11350u l=4u ng=227 as=2156.5p ad=2156.5p 
 
 * In use DB_LOOP is tied to DB. The block deck opens it for the loop gain of QD through RB,
 * the one local loop of the block.
-.subckt cascode_bias CASC VDDB VSS CGND
-XOPEN CASC DB DB VDDB VSS CGND cascode_bias_open
+.subckt cascode_bias CASC DIODE VDDB VSS CGND
+XOPEN CASC DIODE DB DB VDDB VSS CGND cascode_bias_open
 .ends cascode_bias

@@ -1,8 +1,8 @@
 * LNA core: the five blocks and the supply decoupling
 .subckt lna_core IN EMIT TANK OUT BAND VDD VSS CGND
-Xcascode IN EMIT TANK OUT BIAS CASC VSS cascode
-Xbase_bias BIAS VDDB VSS base_bias
-Xcascode_bias CASC VDDB VSS CGND cascode_bias
+Xcascode IN EMIT TANK OUT BIAS CASC C1 VSS cascode
+Xbase_bias BIAS GATEP MIRROR VBEA DEGEN CASCODE_GATE VDDB VSS base_bias
+Xcascode_bias CASC DIODE VDDB VSS CGND cascode_bias
 Xtank_bank TANK BAND VDD VSS tank_bank
 Xrail_filter VDD VDDB VSS rail_filter
 

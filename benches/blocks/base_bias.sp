@@ -17,7 +17,7 @@ LSOURCE SUPPLY_L VDD 1n
 RRAIL VDD VDDB 60
 CRAIL VDDB 0 50p
 
-XB BIAS VDDB 0 base_bias
+XB BIAS GATEP MIRROR VBEA DEGEN CASCODE_GATE VDDB 0 base_bias
 
 * Input device, four Nx=5 units, collectors held at 1.1 V
 XQ1A COL BIAS EMIT 0 npn13G2 Nx=5
@@ -31,7 +31,7 @@ RCOLLECTOR COLLECTOR_SUPPLY COL 10
 .control
 set num_threads=1
 set noaskquit
-save v(vdd) v(vddb) v(bias) v(col) v(emit) v(xb.xopen.mirror) v(xb.qbase) i(vcollector)
+save v(vdd) v(vddb) v(bias) v(col) v(emit) v(mirror) v(xb.qbase) i(vcollector)
 + @n.xb.xopen.xmout.nsg13_hv_pmos[ids] @n.xb.xopen.xref.xmpb.nsg13_hv_pmos[ids]
 
 * Power-up, read at 30 us and at 60 us
@@ -40,8 +40,8 @@ let ic1 = -i(vcollector)
 let iblock = (v(vdd) - v(vddb))/60
 let iref = @n.xb.xopen.xmout.nsg13_hv_pmos[ids]
 let icore = @n.xb.xopen.xref.xmpb.nsg13_hv_pmos[ids]
-let vds_out = v(vddb) - v(xb.xopen.mirror)
-let vce_qr = v(xb.xopen.mirror)
+let vds_out = v(vddb) - v(mirror)
+let vce_qr = v(mirror)
 let vce_q1 = v(col) - v(emit)
 foreach when 30u 60u
   meas tran m_ic1 find ic1 at=$when

@@ -6,7 +6,7 @@ Base bias: loop gain of the delta-VBE reference and of the Qr mirror loop
 .include ../../lna/base_bias.spice
 
 .temp 27
-* the sign-off options, without which the operating point of the collector cascodes fails
+* the sign-off options, as every whole-LNA bench has them
 .option reltol=1e-4 rshunt=1e13 gmin=1e-15
 
 * Each loop is opened with 1 GH (closed at DC, open from 1 kHz) and driven through 1 F.
@@ -19,7 +19,7 @@ Base bias: loop gain of the delta-VBE reference and of the Qr mirror loop
 VSUPPLY VDDB 0 2.2
 
 * reference loop, opened at the gate of MPA
-XOPEN_REF BIAS_REF GATEP_REF GATEP_LOOP_REF QBASE_REF QBASE_REF VDDB 0 base_bias_open
+XOPEN_REF BIAS_REF GATEP_REF GATEP_LOOP_REF QBASE_REF QBASE_REF MIRROR_REF VBEA_REF DEGEN_REF CASCODE_GATE_REF VDDB 0 base_bias_open
 LBREAK_REF GATEP_REF GATEP_LOOP_REF 1G
 CINJECT_REF INJECT_REF GATEP_LOOP_REF 1
 VINJECT_REF INJECT_REF 0 DC 0 AC 1
@@ -32,7 +32,7 @@ XQ1D_REF COLLECTOR_REF BIAS_REF 0 0 npn13G2 Nx=5
 VCOLLECTOR_REF COLLECTOR_REF 0 1.1
 
 * mirror loop, opened at the Qr bases
-XOPEN_MIR BIAS_MIR GATEP_MIR GATEP_MIR QBASE_DRIVE_MIR QBASE_MIR VDDB 0 base_bias_open
+XOPEN_MIR BIAS_MIR GATEP_MIR GATEP_MIR QBASE_DRIVE_MIR QBASE_MIR MIRROR_MIR VBEA_MIR DEGEN_MIR CASCODE_GATE_MIR VDDB 0 base_bias_open
 LBREAK_MIR QBASE_DRIVE_MIR QBASE_MIR 1G
 CINJECT_MIR INJECT_MIR QBASE_MIR 1
 VINJECT_MIR INJECT_MIR 0 DC 0 AC 1

@@ -10,7 +10,7 @@ Cascode base bias: operating point, supply transfer and loop gain of QD through 
 * Supply at 2.4 V with a 1 V AC part. The Q2 base current is a DC sink at CASC: 7 uA is
 * the tt, 27 C value in the whole LNA (22 uA at ss, 100 C). CGND is returned to ground.
 VSUPPLY VDDB 0 DC 2.4 AC 1
-XBIAS CASC VDDB 0 0 cascode_bias
+XBIAS CASC DIODE VDDB 0 0 cascode_bias
 IQ2BASE CASC 0 7u
 
 * QD loop, opened at the QD base with 1 GH (closed at DC, open from 1 kHz) and driven
@@ -20,7 +20,7 @@ IQ2BASE CASC 0 7u
 * VBIC's self-heating term has the wrong sign in small-signal analysis; at the 50 uA of QD
 * its effect on the loop gain is negligible.
 VSUPPLY_LOOP VDDB_LOOP 0 2.4
-XOPEN CASC_LOOP DB_RETURN DB_LOOP VDDB_LOOP 0 0 cascode_bias_open
+XOPEN CASC_LOOP DIODE_LOOP DB_RETURN DB_LOOP VDDB_LOOP 0 0 cascode_bias_open
 IQ2BASE_LOOP CASC_LOOP 0 7u
 LBREAK DB_RETURN DB_LOOP 1G
 CINJECT INJECT DB_LOOP 1
@@ -37,13 +37,13 @@ set noaskquit
 
 op
 let db_v = v(db_loop)
-let diode_v = v(xopen.diode)
+let diode_v = v(diode_loop)
 alter vreplica dc = $&db_v
 alter vreplica_collector dc = $&diode_v
 op
 let casc_v = v(casc)
 let a_v = v(xbias.xopen.a)
-let vce_qd_v = v(xbias.xopen.diode)
+let vce_qd_v = v(diode)
 echo "casc_v = $&casc_v"
 echo "a_v = $&a_v"
 echo "vce_qd_v = $&vce_qd_v"
