@@ -172,3 +172,14 @@ corners, did not close the row without losing another:
 The base bias is back to the circuit without cascodes, and ``vce_peak`` stays open with its
 figure. A start-up that runs the reference during the ramp, so that GATEP never stays at the
 rail, is the next thing to try.
+
+Operating point at slow transistors with fast passives (open)
+-------------------------------------------------------------
+
+``make crossings`` runs the short benches at eight crossings on the schematic. At ss MOS with
+HBT wcs and res and cap bcs, at 100 C, the operating point of the S-parameter and stability
+benches fails: gmin and source stepping do not converge, and ngspice's transient fallback
+stops on "timestep too small". The bias and psrr benches, which start from a supply ramp,
+work at that point (Ic1 5.63 mA, supply rejection 41.9 dB). The delta-VBE reference has a
+zero-current state, and the collector-cascode attempts above showed how narrow the operating
+point's convergence is. It is listed as an open case and not mended yet.
