@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 
-.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings
+.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings layout-plot
 
 # whole sign-off of the configuration, every corner and sample
 sim:
@@ -83,3 +83,8 @@ export MAGIC_DRC
 magic-drc: build/gds/lna_core.gds
 	echo "$$MAGIC_DRC" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc > build/gds/lna_core.magic-drc.log 2>&1
 	$(PYTHON) layout/magic_drc_check.py build/gds/lna_core.magic-drc.log signoff/pending
+
+# picture of the drawn core, committed as doc/plots/lna_core_layout.png
+layout-plot: build/gds/lna_core.gds
+	mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=build/gds/lna_core.gds -rd png=doc/plots/lna_core_layout.png

@@ -10,7 +10,7 @@ from common import (BANDS, VDD, CharacteriseError, control_end, db20, deck_heade
                     format_rows, load_sparams, main_guard, modified_block, parse_number,
                     prepare_run_dir, run_ngspice, sparam_deck, stability, write_output)
 
-RESISTANCES_KOHM = (1.12, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
+RESISTANCES_KOHM = (1.12, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 6.5, 8.0)
 SHEET_RESISTANCE = 260.0
 WIDTH_UM = 1.0
 START = 0.1e9
@@ -25,7 +25,7 @@ def drawn_length_um(resistance_kohm):
 
 def cascode_copy(run_dir, index, length):
     return modified_block("cascode", [
-        (r"^XRfb OUT IN VSS rppd w=1u l=19\.2u[ \t]*$",
+        (r"^XRfb OUT IN VSS rppd w=1u l=[0-9.]+u[ \t]*$",
          f"XRfb OUT IN VSS rppd w={WIDTH_UM:g}u l={length:g}u"),
     ], run_dir / f"cascode_feedback{index}.spice")
 
