@@ -183,3 +183,17 @@ stops on "timestep too small". The bias and psrr benches, which start from a sup
 work at that point (Ic1 5.63 mA, supply rejection 41.9 dB). The delta-VBE reference has a
 zero-current state, and the collector-cascode attempts above showed how narrow the operating
 point's convergence is. It is listed as an open case and not mended yet.
+
+Supply rejection of the extracted core (open)
+---------------------------------------------
+
+On the extraction the supply rejection at ff_hot and -40 C is 30.56 dB, against 38.3 dB on
+the schematic (signoff run, psrr bench). The row is met, with 0.6 dB to spare. The loss grows
+above 10 MHz (33.2, 35.3, 30.6, 30.8 and 33.3 dB at 1, 3, 10, 30 and 100 MHz), which points
+at coupling from the supply wiring. The largest supply coupling to a signal net in the
+extraction was 152 fF from VDDB to the drain of the base bias's output PMOS, under its
+cascode. A re-routed mirror cut it to 51 fF (about 38 fF of it is the device's own drain to
+its well) and moved the worst tone by 0.03 dB, so that path is not the cause, and the
+re-route was not kept. The remaining candidates are the tracks beside VDDB in the top cell
+(BIAS, QBASE and MIRROR see about 0.5 to 1 fF each) and the CASC route. The cause is not
+found yet.

@@ -48,7 +48,8 @@ neither of which a capacitance extraction can see.
 ## Results
 
 The extracted figures are from one `signoff run signoff/lna.toml` of commit 6f5c990, on
-Magic's extraction of the drawn core. The schematic figures are from `signoff sim
+Magic's extraction of the drawn core. The CI run of commit 8dd3bee, with the same netlists
+and layout, gives the same figures. The schematic figures are from `signoff sim
 signoff/lna.toml BENCHES --schematic` of the same commit. Each row holds at tt, ss_cold and
 ff_hot, at -40, 27 and 100 C where the row asks for temperatures. The worst column names the
 corner of the extracted figure.
