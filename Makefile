@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
 
-.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings layout-plot
+.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings layout-plot rule-check model plots
 
 # whole sign-off of the configuration, every corner and sample
 sim:
@@ -44,7 +44,7 @@ crossings:
 # drawn core, KLayout with the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-LAYOUT_SOURCES := $(wildcard layout/*.py) $(wildcard lna/*.spice)
+LAYOUT_SOURCES := $(filter-out layout/rule_%.py,$(wildcard layout/*.py)) $(wildcard lna/*.spice)
 
 layout: build/gds/lna_core.gds
 
@@ -83,6 +83,27 @@ export MAGIC_DRC
 magic-drc: build/gds/lna_core.gds
 	echo "$$MAGIC_DRC" | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc > build/gds/lna_core.magic-drc.log 2>&1
 	$(PYTHON) layout/magic_drc_check.py build/gds/lna_core.magic-drc.log signoff/pending
+
+# the project's own scripts for LU.b and the wide-metal spacing, on the flattened core
+RULE_SCRIPTS := layout/rule_lu_b.py layout/rule_wide_metal.py
+
+rule-check: build/gds/lna_core.gds
+	status=0; for script in $(RULE_SCRIPTS); do \
+	  klayout -zz -r $$script -rd gds=build/gds/lna_core.gds -rd top=lna_core || status=1; \
+	done; exit $$status
+
+# the model bench alone at one corner, on the extracted core
+CORNER ?= tt
+
+model: build/gds/lna_core.gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+# Debian's python3 with python3-matplotlib
+PLOT_PYTHON ?= /usr/bin/python3
+
+# datasheet plots of the extracted core at tt, ss_cold and ff_hot, committed in doc/plots, outside CI
+plots: build/gds/lna_core.gds
+	$(PLOT_PYTHON) characterise/plots.py
 
 # picture of the drawn core, committed as doc/plots/lna_core_layout.png
 layout-plot: build/gds/lna_core.gds

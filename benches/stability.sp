@@ -2,6 +2,11 @@ LNA stability with the Q1 emitter return swept
 .include $ROOT/lna/lna_core.spice
 .include $ROOT/lna/lna.spice
 
+* The operating point takes ngspice's default reltol. At slow HBTs and MOS with fast resistors
+* and capacitors, 100 C, Newton and gmin stepping fail at 1e-4; the small-signal figures do
+* not need the tighter tolerance, which the power-up transients keep.
+.option reltol=1e-3
+
 * supplies, 0.5 ohm and 1 nH each
 Vsupply_low supply_low 0 {vdd}
 Rlead_low supply_low lead_low 0.5

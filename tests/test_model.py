@@ -1,0 +1,269 @@
+"""Tests of the LNA model: its equations on cases with known answers, and its inputs."""
+
+import copy
+import json
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+sys.path.insert(0, ROOT)
+
+from model import bench, lna, netlist, parameters  # noqa: E402
+from model.network import BOLTZMANN, GROUND, T0, Network, noise_figure_db  # noqa: E402
+from model.volterra import Stage, exponential_series, iip3_amplitude, iip3_dbm  # noqa: E402
+
+THERMAL_VOLTAGE = 0.025
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def tt_parameters():
+    return parameters.load(case("tt_parameters.json"))
+
+
+class NoiseFigureTest(unittest.TestCase):
+    """Resistor-only networks: the noise factor is known in closed form."""
+
+    def network(self, series, shunt=None, temperature=T0):
+        network = Network(("rfin", "out"))
+        network.admittance("rfin", GROUND, 1 / 50)
+        network.noise_current(GROUND, "rfin", 4 * BOLTZMANN * T0 / 50, "source")
+        network.admittance("rfin", "out", 1 / series)
+        network.thermal("rfin", "out", 1 / series, temperature, "series")
+        if shunt:
+            network.admittance("rfin", GROUND, 1 / shunt)
+            network.thermal("rfin", GROUND, 1 / shunt, temperature, "shunt")
+        network.admittance("out", GROUND, 1 / 50)  # noiseless load
+        return network
+
+    def test_series_resistor(self):
+        # F = 1 + R/Rs
+        figure = noise_figure_db(self.network(50).output_noise("out"), "source")
+        self.assertAlmostEqual(figure, 10 * math.log10(2), places=9)
+        figure = noise_figure_db(self.network(25).output_noise("out"), "source")
+        self.assertAlmostEqual(figure, 10 * math.log10(1.5), places=9)
+
+    def test_hot_series_resistor(self):
+        # F = 1 + (R/Rs)(T/T0)
+        figure = noise_figure_db(self.network(50, temperature=2 * T0).output_noise("out"), "source")
+        self.assertAlmostEqual(figure, 10 * math.log10(3), places=9)
+
+    def test_shunt_resistor(self):
+        # a shunt Rp at the input of a noiseless stage: F = 1 + Rs/Rp
+        network = self.network(1e-3, shunt=200)
+        contributions = network.output_noise("out")
+        contributions.pop("series")
+        self.assertAlmostEqual(noise_figure_db(contributions, "source"), 10 * math.log10(1.25),
+                               places=5)
+
+    def test_missing_source_fails(self):
+        with self.assertRaises(Exception):
+            noise_figure_db({"series": 1.0}, "source")
+
+
+def degenerated_stage(gm, resistance, load=100.0):
+    """Exponential collector current, ideal voltage drive, resistive emitter degeneration."""
+    def build(frequency):
+        network = Network(("in", "e", "c"))
+        network.admittance("in", GROUND, 1e9)
+        network.admittance("e", GROUND, 1 / resistance)
+        network.transconductance("c", "e", "in", "e", gm)
+        network.admittance("c", GROUND, 1 / load)
+        series = exponential_series(gm, THERMAL_VOLTAGE)
+        return Stage(network, (GROUND, "in", 1e9), ("in", "e"), ("c", GROUND),
+                     [("c", "e", series)])
+    return build
+
+
+class VolterraTest(unittest.TestCase):
+    def test_undegenerated_exponential(self):
+        # A^2 = (4/3) g1/g3 = 8 VT^2
+        amplitude = iip3_amplitude(degenerated_stage(0.1, 1e-6), 3.5e9, 3.501e9)
+        self.assertAlmostEqual(amplitude, math.sqrt(8) * THERMAL_VOLTAGE, delta=1e-6)
+
+    def test_degenerated_exponential(self):
+        # A^2 = 8 VT^2 (1 + x)^4 / |1 - 2x| with x = gm RE
+        gm = 0.1
+        for x in (0.1, 2.0, 5.0):
+            with self.subTest(x=x):
+                amplitude = iip3_amplitude(degenerated_stage(gm, x / gm), 3.5e9, 3.501e9)
+                expected = math.sqrt(8 * THERMAL_VOLTAGE ** 2 * (1 + x) ** 4 / abs(1 - 2 * x))
+                self.assertAlmostEqual(amplitude / expected, 1.0, places=7)
+
+    def lopsided(self, frequency):
+        """A capacitor at the control node makes the two sides of IIP3 differ."""
+        network = Network(("in", "b", "e", "c"))
+        network.admittance("in", GROUND, 1 / 50)
+        network.admittance("in", "b", 1 / 20)
+        network.admittance("b", "e", 1j * 2 * math.pi * frequency * 1e-12)
+        network.admittance("e", GROUND, 1 / 5)
+        network.transconductance("c", "e", "b", "e", 0.1)
+        network.admittance("c", GROUND, 1 / 100)
+        return Stage(network, (GROUND, "in", 1 / 50), ("b", "e"), ("c", GROUND),
+                     [("c", "e", exponential_series(0.1, THERMAL_VOLTAGE))])
+
+    def test_lower_side_is_picked_in_both_orders(self):
+        worst, lower, upper = iip3_dbm(self.lopsided, 1e9, 1.2e9, 50)
+        self.assertNotAlmostEqual(lower, upper, places=3)
+        self.assertEqual(worst, min(lower, upper))
+        swapped, lower_swapped, upper_swapped = iip3_dbm(self.lopsided, 1.2e9, 1e9, 50)
+        self.assertAlmostEqual(lower_swapped, upper, places=9)
+        self.assertAlmostEqual(upper_swapped, lower, places=9)
+        self.assertAlmostEqual(swapped, worst, places=9)
+
+
+class ElementTest(unittest.TestCase):
+    def test_hybrid_pi_low_frequency_y21(self):
+        # Y21 = gm / (1 + gpi rb + (gpi + gm) re) with the collector shorted
+        transistor = {"gm": 0.2, "gpi": 0.2 / 100, "go": 0.0, "rb": 3.0, "re": 1.5, "rc": 2.0,
+                      "cpi": 1e-13, "cmu": 1e-14, "ccs": 1e-14, "rsub": 800.0}
+        y = bench.hybrid_pi_y(transistor, 1.0)
+        expected = 0.2 / (1 + 0.002 * 3.0 + 0.202 * 1.5)
+        self.assertAlmostEqual(y[1, 0].real / expected, 1.0, places=6)
+        self.assertGreater(y[1, 0].real, 0)
+
+    def test_hybrid_pi_fit_recovers_its_values(self):
+        fixed = {"gm": 0.17, "gpi": 2.3e-4, "go": 1e-5, "rb": 2.6, "re": 1.4, "rc": 2.6,
+                 "rsub": 200.0}
+        truth = dict(fixed, cpi=9.3e-14, cmu=3.7e-14, ccs=6e-14)
+        measured = bench.hybrid_pi_y(truth, 3.5e9)
+        fitted = bench.fit_hybrid_pi(fixed, measured, 3.5e9)
+        for name in ("cpi", "cmu", "ccs"):
+            self.assertAlmostEqual(fitted[name] / truth[name], 1.0, places=4, msg=name)
+
+    def test_coil_quality(self):
+        element = {"l": 2e-9, "r": 2 * math.pi * 3.6e9 * 2e-9 / 10, "c": 0.0}
+        impedance = 1 / lna.coil(element, 2 * math.pi * 3.6e9)
+        self.assertAlmostEqual(impedance.imag / impedance.real, 10.0, places=9)
+
+    def test_coils_read_from_the_product(self):
+        _, coils, emitter_return, cascode_return = bench.product_top()
+        self.assertAlmostEqual(coils["lb"]["l"], 2.85e-9, places=15)
+        self.assertAlmostEqual(coils["lb"]["r"], 2 * math.pi * 3.6e9 * 2.85e-9 / 10, places=9)
+        self.assertAlmostEqual(coils["ld"]["c"], 1 / ((2 * math.pi * 20e9) ** 2 * 2e-9), places=20)
+        self.assertAlmostEqual(emitter_return, 0.05e-9, places=15)
+        self.assertAlmostEqual(cascode_return, 0.1e-9, places=15)
+
+
+class ModelTest(unittest.TestCase):
+    def test_figures_of_the_typical_parameters(self):
+        figures = lna.summary(tt_parameters())
+        for name in ("gain_3p5_db", "gain_3p7_db"):
+            self.assertGreater(figures[name], 10, name)
+            self.assertLess(figures[name], 25, name)
+        for name in ("iip3_3p5_dbm", "iip3_3p7_dbm"):
+            self.assertGreater(figures[name], -20, name)
+            self.assertLess(figures[name], 5, name)
+
+    def test_input_device_carries_the_gain(self):
+        # with Q1 off only the feedback resistor and the capacitances pass the signal
+        params = tt_parameters()
+        off = copy.deepcopy(params)
+        for state in off["states"].values():
+            state["q1"]["gm"] *= 1e-9
+        self.assertLess(lna.gain_db(off, "low"), lna.gain_db(params, "low") - 30)
+
+    def test_supply_rejection_scales_with_the_ripple(self):
+        params = tt_parameters()
+        doubled = copy.deepcopy(params)
+        for tone in doubled["supply"]["tones"]:
+            for node in tone["transfer"]:
+                tone["transfer"][node] = [2 * part for part in tone["transfer"][node]]
+        base = lna.supply_rejection(params)
+        twice = lna.supply_rejection(doubled)
+        for frequency in base:
+            self.assertAlmostEqual(base[frequency] - twice[frequency], 20 * math.log10(2), places=9)
+
+    def test_lowest_supply_rejection_is_reported(self):
+        params = tt_parameters()
+        figures = lna.supply_rejection(params)
+        self.assertEqual(lna.summary(params)["supply_rejection_db"], min(figures.values()))
+
+
+class ParameterFileTest(unittest.TestCase):
+    def write(self, params):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+        json.dump(params, handle)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def read(self):
+        with open(case("tt_parameters.json")) as handle:
+            return json.load(handle)
+
+    def test_reads_the_bench_output(self):
+        self.assertIn("low", tt_parameters()["states"])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(parameters.ParameterError):
+            parameters.load(case("no_such_file.json"))
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(parameters.ParameterError):
+            parameters.load(case("garbled_parameters.json"))
+
+    def test_missing_value_fails(self):
+        params = self.read()
+        del params["states"]["high"]["q1"]["rb"]
+        with self.assertRaisesRegex(parameters.ParameterError, "rb"):
+            parameters.load(self.write(params))
+
+    def test_text_value_fails(self):
+        params = self.read()
+        params["coils"]["lb"]["l"] = "2.85n"
+        with self.assertRaisesRegex(parameters.ParameterError, "number"):
+            parameters.load(self.write(params))
+
+    def test_negative_resistance_fails(self):
+        params = self.read()
+        params["states"]["low"]["rfb"]["r"] = -6500.0
+        with self.assertRaisesRegex(parameters.ParameterError, "positive"):
+            parameters.load(self.write(params))
+
+
+class NetlistTest(unittest.TestCase):
+    def roles(self, name):
+        with open(case(name)) as handle:
+            _, devices = netlist.flatten(handle.read(), "lna_core")
+        return netlist.Roles(devices)
+
+    def test_roles_of_a_hierarchical_core(self):
+        roles = self.roles("small_core.spice")
+        self.assertEqual(len(roles.q1), 2)
+        self.assertEqual(len(roles.q2), 1)
+        self.assertEqual(roles.q2_base, "xstage_base2")
+        self.assertEqual(roles.cs[0].parameters, ["w=18u", "l=18u"])
+        self.assertEqual(sorted(d.name for d in roles.bank),
+                         ["xbank_xcfix", "xbank_xcsw", "xbank_xmsw", "xbank_xroff"])
+        self.assertEqual(roles.switch_gates(), ["xbank_gate"])
+        ground, coupling, bank = roles.wiring()
+        self.assertAlmostEqual(ground["tank"], 20e-15, places=20)
+        self.assertAlmostEqual(coupling["c1|tank"], 3e-15, places=20)
+        self.assertEqual([d.name for d in bank], ["cw3"])
+
+    def test_core_without_input_device_fails(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "q1"):
+            self.roles("no_input_device.spice")
+
+    def test_unterminated_subcircuit_fails(self):
+        with self.assertRaises(netlist.NetlistError):
+            netlist.flatten(".subckt lna_core A B\nR1 A B 1k\n", "lna_core")
+
+    def test_numbers(self):
+        for text, number in (("2.85n", 2.85e-9), ("1meg", 1e6), ("3m", 3e-3), ("-4.5e-3", -4.5e-3)):
+            self.assertAlmostEqual(netlist.value(text) / number, 1.0, places=12, msg=text)
+        with self.assertRaises(netlist.NetlistError):
+            netlist.value("abc")
+
+
+if __name__ == "__main__":
+    unittest.main()
