@@ -25,7 +25,7 @@ NPN_SWEEP_DIR ?= build/npn_sweep
 npn-sweep:
 	$(PYTHON) characterise/npn_sweep.py --run-dir $(NPN_SWEEP_DIR) --output characterise/npn_sweep.txt
 
-# two-tone IIP3 of the whole LNA at tt, outside CI
+# two-tone IIP3 of the whole LNA, extracted core at tt, ss_cold and ff_hot, outside CI
 iip3:
 	$(PYTHON) characterise/iip3.py --output characterise/iip3.txt
 

@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
-"""Two-tone IIP3 of the LNA from a power-up transient at tt, 2.2 V, 27 C."""
+"""Two-tone IIP3 of the whole LNA from a power-up transient, run through signoff sim at each corner."""
 
 import argparse
 import concurrent.futures
 import math
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
 
 import numpy as np
 
-from common import (CharacteriseError, block_includes, control_end, deck_header, finite,
-                    format_rows, main_guard, prepare_run_dir, run_ngspice, rusage_value,
-                    write_output)
+from common import (CORNERS, ERROR_PATTERNS, ROOT, CharacteriseError, control_end, finite,
+                    main_guard, rusage_value, write_output)
 from measure import MeasureError
 from measure.wrdata import increasing, read
 
+CONFIG = "signoff/lna.toml"
 EMF = 20e-3
 SOURCE_RESISTANCE = 50.0
 LOAD_RESISTANCE = 50.0
@@ -28,6 +34,10 @@ BREAKPOINT_STEP = 20e-12
 TMAX = 50e-9
 CASES = {"low": 3.5e9, "high": 3.7e9}
 MIN_POINTS_PER_PERIOD = 20
+BENCH_MINUTES = 150
+MAX_JOBS = 6
+NETLISTS = {"extracted": "the drawn core extracted with capacitance (the default of signoff sim)",
+            "schematic": "the schematic (signoff sim --schematic)"}
 
 
 def available_dbm(emf, resistance=SOURCE_RESISTANCE):
@@ -40,19 +50,21 @@ def tone_plan(state, spacing, settle, shift):
     beat = 1 / spacing
     stop = TONE_ON + settle + shift + beat
     return {"state": state, "f1": f1, "f2": f2, "spacing": spacing, "beat": beat,
-            "settle": settle, "shift": shift, "stop": stop}
+            "settle": settle, "shift": shift, "stop": stop,
+            "bench": f"iip3_{state}_{spacing / 1e6:g}mhz"}
 
 
-# Deck
+# Deck and scratch configuration
 
-def two_tone_deck(name, plan, breakpoint_step):
+def two_tone_deck(plan, breakpoint_step):
+    name = plan["bench"]
     band = "pwl(0 0 {ramp} {vdd})" if plan["state"] == "high" else "0"
     step = breakpoint_step
-    lines = deck_header(
+    lines = [
         f"LNA two-tone test, band {plan['state']}, {plan['f1'] / 1e9:g} GHz "
-        f"and {plan['f2'] / 1e9:.6g} GHz")
-    lines += block_includes()
-    lines += [
+        f"and {plan['f2'] / 1e9:.6g} GHz",
+        ".include $ROOT/lna/lna_core.spice",
+        ".include $ROOT/lna/lna.spice",
         "",
         f".param ramp={RAMP:g} tone_on={TONE_ON:g}",
         "",
@@ -89,6 +101,80 @@ def two_tone_deck(name, plan, breakpoint_step):
     ]
     lines += control_end(name)
     return "\n".join(lines) + "\n"
+
+
+def project_path(path):
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def write_configuration(run_dir, plans, breakpoint_step):
+    """The sign-off configuration with one extra bench for each tone plan."""
+    lines = [f'include = "{CONFIG}"', 'name = "iip3"', ""]
+    for plan in plans:
+        deck = run_dir / f"{plan['bench']}.sp"
+        deck.write_text(two_tone_deck(plan, breakpoint_step))
+        lines += ["[[bench]]", f'name = "{plan["bench"]}"', f'deck = "{project_path(deck)}"',
+                  f"minutes = {BENCH_MINUTES}", ""]
+    config = run_dir / "iip3.toml"
+    config.write_text("\n".join(lines))
+    return config
+
+
+# signoff sim
+
+def run_signoff(config, plan, corner, netlist, out, timeout, case):
+    """Run one bench at one corner and return the run's folder; the case gets the CPU seconds."""
+    command = ["signoff", "sim", project_path(config), plan["bench"], "--corner", corner,
+               "--samples", "0", "-j", "1", "--out", project_path(out)]
+    if netlist == "schematic":
+        command.append("--schematic")
+    log = out.with_suffix(".log")
+    if out.exists():
+        shutil.rmtree(out)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=handle,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        # wait4 counts the ngspice runs that signoff sim waited for, even with two cases at once
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > timeout:
+                # signoff sim leaves its ngspice running when killed alone, so stop its whole group
+                os.killpg(process.pid, signal.SIGKILL)
+                _, _, usage = os.wait4(process.pid, 0)
+                case["cpu"] = usage.ru_utime + usage.ru_stime
+                raise CharacteriseError(f"signoff sim ran past {timeout:g} s, see {log}")
+            time.sleep(1)
+    code = os.waitstatus_to_exitcode(status)
+    case["cpu"] = usage.ru_utime + usage.ru_stime
+    if code != 0:
+        tail = log.read_text(errors="replace").strip().splitlines()[-3:]
+        raise CharacteriseError(f"signoff sim exited with {code}, see {log}: "
+                                + " / ".join(line.strip() for line in tail))
+
+    found = sorted(out.rglob(f"{plan['bench']}.txt"))
+    if len(found) != 1:
+        raise CharacteriseError(f"{out}: {len(found)} files {plan['bench']}.txt, expected 1")
+    return found[0].parent
+
+
+def check_log(path, name):
+    try:
+        output = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such file") from None
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise CharacteriseError(f"ngspice reported '{line.strip()}', see {path}")
+    if f"{name} finished" not in output:
+        raise CharacteriseError(f"ngspice stopped before the end of the deck, see {path}")
+    return output
 
 
 # Analysis
@@ -150,8 +236,11 @@ def spectrum(time, emf, out, plan, start, path):
     return result
 
 
-def measure_case(run_dir, name, plan, output, cpu):
-    path = run_dir / f"{name}.txt"
+def measure_case(folder, plan, cpu):
+    name = plan["bench"]
+    log = folder / "run.log"
+    output = check_log(log, name)
+    path = folder / f"{name}.txt"
     try:
         data = read(path, ("emf", "out"), scale="time")
         time = increasing(data["time"], path, strict=False)
@@ -164,10 +253,10 @@ def measure_case(run_dir, name, plan, output, cpu):
     early = late - plan["shift"]
     result = spectrum(time, emf, out, plan, late, path)
     result["early"] = spectrum(time, emf, out, plan, early, path)
-    result["steps"] = int(rusage_value(output, "Transient timepoints", name))
-    result["rejected"] = int(rusage_value(output, "Rejected timepoints", name))
+    result["steps"] = int(rusage_value(output, "Transient timepoints", log))
+    result["rejected"] = int(rusage_value(output, "Rejected timepoints", log))
+    result["analysis"] = rusage_value(output, "Total analysis time (seconds)", log)
     result["cpu"] = cpu
-    result["plan"] = plan
     # Linear interpolation between time points reads a tone low by about (pi f h)^2/3,
     # a few hundredths of a dB here and the same for P1 and P3, so we only check the
     # source reading loosely and keep the nominal available power as Pin.
@@ -180,67 +269,112 @@ def measure_case(run_dir, name, plan, output, cpu):
 
 # Report
 
-def report(results, breakpoint_step):
+def table(header, units, rows):
+    """Right-aligned columns, with the last one left-aligned for failure reasons."""
+    widths = [max(len(h), len(u), *(len(r[k]) for r in rows))
+              for k, (h, u) in enumerate(zip(header[:-1], units[:-1]))]
+
+    def line(cells):
+        return "  ".join([c.rjust(w) for c, w in zip(cells[:-1], widths)] + [cells[-1]]).rstrip()
+
+    return [line(header), line(units)] + [line(row) for row in rows]
+
+
+def report(cases, breakpoint_step):
     pin = available_dbm(EMF)
+    corners = sorted({case["corner"] for case in cases}, key=list(CORNERS).index)
+    netlists = sorted({case["netlist"] for case in cases})
     lines = [
         "# Generated by characterise/iip3.py (make iip3). Do not edit by hand.",
         "",
-        f"Whole lna at tt, {27} C, VDD = 2.2 V through 0.5 ohm and 1 nH, BAND through 1 kohm, "
-        "50 ohm source and load.",
+        f"Whole lna simulated by signoff sim on {CONFIG} with one bench added, no mismatch",
+        f"samples. Netlist: {' and '.join(NETLISTS[name] for name in netlists)}. Corners:",
+    ]
+    lines += [f"  {CORNERS[name].describe()}" for name in corners]
+    lines += [
+        "VDD through 0.5 ohm and 1 nH, BAND through 1 kohm, 50 ohm source and load.",
         f"The supply ramps over {RAMP * 1e6:g} us and both tones start at {TONE_ON * 1e6:g} us, "
         f"each {pin:.2f} dBm available ({EMF * 1e3:g} mV EMF amplitude).",
         f"Time steps in the RF window are pinned by breakpoints every {breakpoint_step * 1e12:g} ps.",
         "Each figure is taken over one whole beat period at the end of the record, integrating the",
         "piecewise-linear record exactly, so every tone sits on an exact Fourier bin.",
         "IIP3 = Pin + (P1 - P3)/2 on each side, the lower side is the figure.",
-        f"The check column repeats the figure over the beat period that ends earlier by the shift.",
+        "The check column repeats the figure over the beat period that ends earlier by the shift.",
+        "Analysis is the transient time that ngspice reports, CPU covers the whole signoff sim run.",
+        f"Arguments: {' '.join(sys.argv[1:]) or 'none'}.",
         "",
     ]
-    header = ["band", "f1", "spacing", "P1(f1)", "P1(f2)", "P3 2f1-f2", "P3 2f2-f1",
-              "IIP3 low", "IIP3 high", "IIP3", "check", "shift", "steps", "CPU"]
-    units = ["", "GHz", "MHz", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm", "ns",
-             "", "s"]
+    header = ["netlist", "corner", "band", "f1", "spacing", "P1(f1)", "P1(f2)", "P3 2f1-f2",
+              "P3 2f2-f1", "IIP3 low", "IIP3 high", "IIP3", "check", "shift", "steps",
+              "analysis", "CPU", "result"]
+    units = ["", "", "", "GHz", "MHz", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm", "dBm",
+             "ns", "", "s", "s", ""]
     rows = []
-    for result in results:
-        plan = result["plan"]
-        rows.append([
-            plan["state"], f"{plan['f1'] / 1e9:g}", f"{plan['spacing'] / 1e6:g}",
-            f"{result['p1']:.2f}", f"{result['p2']:.2f}",
-            f"{result['p3_low']:.2f}", f"{result['p3_high']:.2f}",
-            f"{result['iip3_low']:.2f}", f"{result['iip3_high']:.2f}",
-            f"{result['iip3']:.2f}", f"{result['early']['iip3']:.2f}",
-            f"{plan['shift'] * 1e9:g}", f"{result['steps']}", f"{result['cpu']:.0f}",
-        ])
-    lines += format_rows(header, units, rows)
-    record = [r for r in results if r["plan"]["spacing"] == SPACING]
+    for case in cases:
+        plan, result = case["plan"], case.get("result")
+        row = [case["netlist"], case["corner"], plan["state"], f"{plan['f1'] / 1e9:g}",
+               f"{plan['spacing'] / 1e6:g}"]
+        if result is None:
+            row += ["-"] * 8 + [f"{plan['shift'] * 1e9:g}", "-", "-",
+                                "-" if case["cpu"] is None else f"{case['cpu']:.0f}",
+                                f"failed: {case['error']}"]
+        else:
+            row += [f"{result['p1']:.2f}", f"{result['p2']:.2f}",
+                    f"{result['p3_low']:.2f}", f"{result['p3_high']:.2f}",
+                    f"{result['iip3_low']:.2f}", f"{result['iip3_high']:.2f}",
+                    f"{result['iip3']:.2f}", f"{result['early']['iip3']:.2f}",
+                    f"{plan['shift'] * 1e9:g}", f"{result['steps']}",
+                    f"{result['analysis']:.0f}", f"{result['cpu']:.0f}", "ok"]
+        rows.append(row)
+    lines += table(header, units, rows)
+
+    record = [case for case in cases if case["plan"]["spacing"] == SPACING and case.get("result")]
     if record:
-        lines += ["", "IIP3 at 1 MHz spacing (the specified figure): "
-                  + ", ".join(f"band {r['plan']['state']} {r['iip3']:.2f} dBm" for r in record)
-                  + "."]
-    quick = [r for r in results if r["plan"]["spacing"] != SPACING]
-    if quick:
-        lines += [f"Rows at {QUICK_SPACING / 1e6:g} MHz spacing are a quicker cross-check, "
+        lines += ["", "IIP3 at 1 MHz spacing (the specified figure):"]
+        lines += [f"  {case['netlist']} {case['corner']} band {case['plan']['state']}: "
+                  f"{case['result']['iip3']:.2f} dBm" for case in record]
+    if any(case["plan"]["spacing"] != SPACING for case in cases):
+        lines += ["", f"Rows at {QUICK_SPACING / 1e6:g} MHz spacing are a quicker cross-check, "
                   "not the specified figure."]
+    failed = [case for case in cases if case.get("result") is None]
+    if failed:
+        lines += ["", f"{len(failed)} of {len(cases)} cases failed and have no figure."]
     return lines
+
+
+def names(text, known, what):
+    chosen = [name.strip() for name in text.split(",") if name.strip()]
+    if not chosen or any(name not in known for name in chosen):
+        raise CharacteriseError(f"{what} must be taken from {', '.join(known)}")
+    return chosen
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-dir", default="build/characterise/iip3")
     parser.add_argument("--output", default="characterise/iip3.txt")
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot",
+                        help="comma-separated sign-off corners")
     parser.add_argument("--bands", default="low,high",
                         help="comma-separated band states, low at 3.5 GHz and high at 3.7 GHz")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematic in place of the extracted core")
     parser.add_argument("--quick", action="store_true",
                         help=f"{QUICK_SPACING / 1e6:g} MHz spacing only")
     parser.add_argument("--with-quick", action="store_true",
                         help=f"add the {QUICK_SPACING / 1e6:g} MHz rows to the 1 MHz ones")
     parser.add_argument("--breakpoint-step", type=float, default=BREAKPOINT_STEP)
-    parser.add_argument("--timeout", type=float, default=3600)
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS,
+                        help=f"cases run at once, at most {MAX_JOBS}")
+    parser.add_argument("--timeout", type=float, default=(BENCH_MINUTES + 10) * 60,
+                        help="seconds before one signoff sim run is stopped")
     arguments = parser.parse_args()
 
-    states = [state.strip() for state in arguments.bands.split(",") if state.strip()]
-    if not states or any(state not in CASES for state in states):
-        raise CharacteriseError(f"bands must be taken from {', '.join(CASES)}")
+    corners = names(arguments.corners, CORNERS, "corners")
+    states = names(arguments.bands, CASES, "bands")
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise CharacteriseError(f"--jobs must be 1 to {MAX_JOBS}")
+    netlist = "schematic" if arguments.schematic else "extracted"
 
     plans = []
     if not arguments.quick:
@@ -248,18 +382,33 @@ def main():
     if arguments.quick or arguments.with_quick:
         plans += [tone_plan(state, QUICK_SPACING, QUICK_SETTLE, QUICK_SHIFT) for state in states]
 
-    run_dir = prepare_run_dir(arguments.run_dir)
+    run_dir = ROOT / arguments.run_dir
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for stale in run_dir.glob("*.sp"):
+        stale.unlink()
+    config = write_configuration(run_dir, plans, arguments.breakpoint_step)
+    cases = [{"netlist": netlist, "corner": corner, "plan": plan}
+             for corner in corners for plan in plans]
 
-    def one(plan):
-        name = f"iip3_{plan['state']}_{plan['spacing'] / 1e6:g}mhz"
-        deck = two_tone_deck(name, plan, arguments.breakpoint_step)
-        output, cpu = run_ngspice(run_dir, name, deck, timeout=arguments.timeout)
-        return measure_case(run_dir, name, plan, output, cpu)
+    def one(case):
+        case["cpu"] = None
+        out = run_dir / f"{case['netlist']}_{case['corner']}_{case['plan']['bench']}"
+        try:
+            folder = run_signoff(config, case["plan"], case["corner"], case["netlist"], out,
+                                 arguments.timeout, case)
+            case["result"] = measure_case(folder, case["plan"], case["cpu"])
+        except (CharacteriseError, MeasureError, OSError, ValueError,
+                subprocess.SubprocessError) as error:
+            case["error"] = str(error).replace("\n", " / ")
+        return case
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one, plans))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        cases = list(pool.map(one, cases))
 
-    write_output(arguments.output, report(results, arguments.breakpoint_step))
+    write_output(arguments.output, report(cases, arguments.breakpoint_step))
+    failed = [case for case in cases if case.get("result") is None]
+    if failed:
+        raise CharacteriseError(f"{len(failed)} of {len(cases)} cases failed")
 
 
 if __name__ == "__main__":

@@ -173,16 +173,23 @@ The base bias is back to the circuit without cascodes, and ``vce_peak`` stays op
 figure. A start-up that runs the reference during the ramp, so that GATEP never stays at the
 rail, is the next thing to try.
 
-Operating point at slow transistors with fast passives (open)
--------------------------------------------------------------
+Operating point at slow transistors with fast passives
+------------------------------------------------------
 
 ``make crossings`` runs the short benches at eight crossings on the schematic. At ss MOS with
 HBT wcs and res and cap bcs, at 100 C, the operating point of the S-parameter and stability
-benches fails: gmin and source stepping do not converge, and ngspice's transient fallback
-stops on "timestep too small". The bias and psrr benches, which start from a supply ramp,
-work at that point (Ic1 5.63 mA, supply rejection 41.9 dB). The delta-VBE reference has a
-zero-current state, and the collector-cascode attempts above showed how narrow the operating
-point's convergence is. It is listed as an open case and not mended yet.
+benches failed: gmin and source stepping did not converge, and ngspice's transient fallback
+stopped on "timestep too small". The log shows VBIC's self-heating limiter receiving NaN
+during the Newton iterations. More iterations and more gmin and source steps did not help,
+and neither did gear integration for the fallback. The bias and psrr benches, which start
+from a supply ramp, worked at that point (Ic1 5.63 mA, supply rejection 41.9 dB).
+
+With ngspice's default reltol of 1e-3 in place of the configuration's 1e-4, the operating
+point converges at once, and a junction gmin of 1e-12 does as well. We kept the gmin of
+1e-15 that the cold start-up needs and set reltol back to 1e-3 in the two small-signal
+decks only. At that crossing and 100 C, S21 is now 19.07 dB, S11 -14.87 dB and K 2.05 at no
+emitter return (signoff sim, crossing corner, schematic). The figures at -40 and 27 C did
+not move in the fifth digit.
 
 Supply rejection of the extracted core (open)
 ---------------------------------------------
