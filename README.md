@@ -47,10 +47,11 @@ neither of which a capacitance extraction can see.
 
 ## Results
 
-The extracted figures are from one `signoff run signoff/lna.toml` of commit 6f5c990, on
-Magic's extraction of the drawn core. The CI run of commit 8dd3bee, with the same netlists
-and layout, gives the same figures. The schematic figures are from `signoff sim
-signoff/lna.toml BENCHES --schematic` of the same commit. Each row holds at tt, ss_cold and
+The extracted figures are from `signoff run signoff/lna.toml --release` of commit ec8e443,
+on Magic's extraction of the drawn core; the model figures come from the model bench of the
+same run. The extracted rows equal those of the earlier whole run of commit 6f5c990 to the
+printed digits. The schematic figures are from `signoff sim signoff/lna.toml BENCHES
+--schematic` of commit 6f5c990, whose netlists are those of ec8e443. Each row holds at tt, ss_cold and
 ff_hot, at -40, 27 and 100 C where the row asks for temperatures. The worst column names the
 corner of the extracted figure.
 
@@ -71,8 +72,10 @@ corner of the extracted figure.
 | supply_power | at most 25 mW | 12.69 mW | 12.69 mW | | bias |
 | s21_mismatch, 20 samples | at least 13 dB | 18.05 dB | 17.25 dB | | sparam |
 | s11_mismatch, 20 samples | at most -8 dB | -15.90 dB | -17.51 dB | | sparam |
-| iip3_3p5, iip3_3p7 (model) | at least -10 dBm | | | open, the model is not built | model |
-| model_gain_3p5, model_gain_3p7 | at most 0.5 dB | | | open, the model is not built | model |
+| iip3_3p5, model, 3.5 GHz | at least -10 dBm | | -5.81 dBm | -7.97 dBm (ss_cold) | model |
+| iip3_3p7, model, 3.7 GHz | at least -10 dBm | | -5.14 dBm | -7.35 dBm (ss_cold) | model |
+| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.02 dB | 0.09 dB (ss_cold) | model |
+| model_gain_3p7 | at most 0.5 dB | | 0.02 dB | 0.15 dB (ss_cold) | model |
 | noise_figure_stretch | at most 2 dB | 1.55 dB | 1.66 dB | | noise |
 | flatness_stretch | at most 1 dB | 0.88 dB | 1.01 dB (missed) | | sparam |
 
@@ -90,7 +93,7 @@ The project adds rows of its own. They run in the same configuration.
 | supply_rejection_mismatch, 20 samples | at least 30 dB | 40.2 dB | 35.4 dB | psrr |
 | s22_stretch (printed only) | at most -10 dB | -5.75 dB | -5.42 dB (ss_cold, -40 C) | sparam |
 
-S12 is -42 dB or lower in both bands at every corner. The S22 stretch goal is not met. The
+S12 is -43.2 dB or lower in both bands at every corner. The S22 stretch goal is not met. The
 supply rejection has 0.6 dB of margin on the extraction at ff_hot and -40 C, where the
 schematic gives 38.3 dB: the drawn wiring couples the bias rail into the mirror and the Q1
 base above 10 MHz.
@@ -98,17 +101,82 @@ base above 10 MHz.
 `vce_peak` is open. Q1, Q2 and the cascode-bias diode stay at 1.50 V or less over both
 supply ramps, but the delta-VBE core and the cascode-gate copy of the base bias sit at the
 rail at near-zero current until the reference starts, about 2.2 V in the fast ramp at
-2.4 V. doc/failures.rst records the four fixes tried and why each was taken back.
+2.4 V. The design failure notes and the four attempt records, which the row names as out of
+reach, give the fixes tried and why each was taken back. The release verdict of
+signoff/lna.toml is therefore SIGNOFF OPEN with this row alone open; signoff/lna_core.toml
+gives SIGNOFF PASS.
 
 The tran bench runs two copies of the LNA. The low-band copy leaves BAND open, and its gain
 shows that the weak pull-down selects the low band. The high-band copy drives BAND to the
 supply through 1 kohm.
 
+## The model
+
+model/ is a small-signal model of the whole LNA in Python. It writes the nodal equations of
+the cascode at one frequency and solves them: Q1 and Q2 as hybrid-pi transistors (gm, Cpi,
+Cmu, rb, rE, beta, with the collector and substrate parts), the input network (Lb, Cin,
+Cex), the emitter coil and its return, the feedback resistor as a pi section, the tank (Ld
+and the bank in its band state) and the output match (Cs, Lsh). From that one network it
+gives
+
+* the gain, S21 = 2 Vout/Vs into 50 ohm;
+* the noise figure, from every noise current at the output (the source at 290 K, the coil
+  losses, the feedback and bias-feed resistors, the bank, rb and rE, base and collector
+  shot noise of both HBTs), which is the cascode noise equation with every term kept;
+* IIP3, from the power series of the Q1 collector current, base current and diffusion
+  charge, carried through the network at f1, f2, f1 - f2 and 2 f1, so that the input
+  network's voltage gain, the degeneration, the feedback and the bias network's impedance
+  at the 1 MHz difference frequency all enter;
+* supply rejection as the psrr bench defines it, (dV/V)/(dIe/Ie), from three paths: the
+  ripple reaching BIAS through the reference and mirror, CASC through the cascode-base bias,
+  and TANK, each times the emitter current that it moves.
+
+`python3 -m model.bench` is the command bench `model` of signoff/lna.toml, so its
+parameters come from the netlist that signoff simulates at the same corner, the extracted
+core. It runs a 10 us supply ramp of the whole LNA and reads the settled node voltages and
+the currents in Le and Ld. It then simulates the Q1 and Q2 devices of the netlist at those
+voltages: their operating point gives gm, gpi, go, rb and the currents, the model card gives
+rE, the collector resistance and tF, and an AC run at the band centre gives Cpi, Cmu and Ccs
+by fitting the hybrid-pi's Im Y11, Im Y12 and Im Y22. It stops when the devices' currents
+differ from the coil currents by more than 2 %. Each passive of the signal path (Cin, Cex,
+Cs, Rfb, the Q2 base stopper, the bias feed) and the tank bank with its extracted wiring are
+simulated alone at the band centre, in each band state. A current injected at 1 MHz into
+BIAS, brought out as a port in a copy of the netlist, gives the bias network's admittance
+once the model's own branches are taken away. An AC run with the supply as the source gives
+the ripple at BIAS, CASC and TANK, and a transistor S21 at 3.5 GHz (BAND low) and 3.7 GHz
+(BAND high) closes the bench. Every AC deck checks that its operating point is the ramp's
+within 5 mV, because ngspice quietly falls back to a transient when an operating point
+fails. The parameters go to model_parameters.json in the run folder and are read back
+through the checking reader before the model runs. Nothing is shared with the other benches.
+
+The model bench of the release run (extracted core) gives:
+
+| Corner | Gain, model / transistor S21, 3.5 GHz | 3.7 GHz | IIP3, model, 3.5 / 3.7 GHz | NF, model, 3.5 / 3.7 GHz | Supply rejection, model |
+|---|---|---|---|---|---|
+| tt | 18.36 / 18.37 dB | 18.33 / 18.30 dB | -5.81 / -5.14 dBm | 1.46 / 1.51 dB | 38.0 dB |
+| ss_cold | 16.77 / 16.68 dB | 16.78 / 16.63 dB | -7.97 / -7.35 dBm | 1.25 / 1.30 dB | 36.1 dB |
+| ff_hot | 20.00 / 19.94 dB | 19.96 / 19.90 dB | -3.38 / -2.61 dBm | 1.65 / 1.69 dB | 37.9 dB |
+
+Against the transistors the model's noise figure reads 0.07 to 0.19 dB low at the band
+centres and its supply rejection 0.7 to 2.3 dB high (psrr bench 35.7, 35.4 and 35.6 dB at
+tt, ss_cold and ff_hot). The transistor two-tone run (`make iip3`, extracted core, 1 MHz
+spacing) gives -5.88 / -5.00 dBm at tt, -7.73 / -7.07 dBm at ss_cold and -3.94 / -2.40 dBm
+at ff_hot, within 0.6 dB of the model, which is the lower of the two at ss_cold. One bench
+run takes about 80 s of CPU at each corner. The datasheet has the comparison in full.
+
+Two planted circuit faults in signoff/lna.toml check that the rows can fail. In
+`cex_unit_slip` Cex is typed as 1.8 um squares for 18 um; the layout is rebuilt from the
+netlists, and the model's IIP3 at 3.5 GHz falls to -13.46 dBm at ss_cold, which fails
+iip3_3p5. In `emitter_coil_decimal` Le is typed as 2n for 0.2n in lna.spice, and the
+transient gain at tt falls to 6.54 dB, which fails function_tt. Both were caught in the
+release run. The planted layout fault of signoff/lna_core.toml is caught by LVS.
+
 ## The drawn core
 
-`signoff run signoff/lna_core.toml` judges the same layout on its own: the kit's KLayout DRC
-with the recommended rules, the netgen LVS match, the extraction, and the locked row
-core_s21, the extracted core with the lumped coils of lna.spice. It gives SIGNOFF PASS, with
+`signoff run signoff/lna_core.toml --release` of commit ec8e443 judges the same layout on its
+own: the kit's KLayout DRC with the recommended rules, the netgen LVS match, the extraction,
+and the locked row core_s21, the extracted core with the lumped coils of lna.spice. It gives
+SIGNOFF PASS, with
 core_s21 at 15.55 dB at worst (ss_cold, 100 C). A planted layout fault (the cascode-base
 decoupling strapped to VSS instead of CGND, tests/faults) is caught by LVS.
 
@@ -129,6 +197,17 @@ errors of three rules, all inside the kit's own npn13G2 and cmim PCells: CntB.b,
 MIM.e. The kit's KLayout deck passes the same cells. Each stands in signoff/pending, and the
 target fails on any other rule.
 
+`make rule-check` measures two of the kit's rules with scripts of our own on the flattened
+core (layout/rule_lu_b.py and layout/rule_wide_metal.py, KLayout Python). LU.b asks that
+every part of an N+ area outside a well lie within 20 um of a substrate tie; the
+wide-metal rules ask 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to
+Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and
+5 um beside TopMetal2 wider than 5 um over a run above 50 um. Both find no violation on the
+core. The scripts count the PCells as drawn, so the npn13G2 collector is N+ and its pSD
+ring a tie. They flag a space between two wide lines and the part of an N+ area beyond
+20 um when another part of it is closer. A run of the kit's deck on small layouts of these
+two cases flagged neither.
+
 ![Drawn core](doc/plots/lna_core_layout.png)
 
 ## Setup and use
@@ -138,10 +217,13 @@ PCells, Magic and netgen, Python 3 with NumPy, GNU make and `signoff`, the proje
 sign-off tool. `.ci/run` installs what a Debian machine lacks and runs the whole job.
 
 ```
-make test        # unit tests of the measurement code and the Magic DRC check
+make test        # unit tests: measurement code, model, checks and scripts
 make layout      # build/gds/lna_core.gds from the scripts in layout/
 make magic-drc   # Magic's drc(full) on the drawn core
+make rule-check  # own LU.b and wide-metal spacing scripts on the drawn core
 make sim         # signoff run signoff/lna.toml, every bench at every corner
+make model CORNER=ss_cold   # the model bench alone at one corner
+make plots       # datasheet curves in doc/plots (needs Debian's python3-matplotlib)
 signoff run signoff/lna_core.toml   # DRC, LVS, extraction and core_s21 of the drawn core
 ```
 
@@ -150,21 +232,26 @@ signoff/pending the verdict is SIGNOFF OPEN at best.
 
 ## Characterisation outside CI
 
-These make targets write their results into characterise/, each file naming its generator.
-They run on the schematic.
+These make targets write their results into characterise/ or doc/plots, each file naming
+its generator. They run on the schematic, except `make iip3` and `make plots`, which run on
+the extracted core.
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make npn-sweep` | gm/Ic, beta and fT of one npn13G2 Nx=5 unit against Ic, and the fit of the cascode noise equation and of Le from omega_T | Q1 at 5 mA: gm 137.9 mS, beta 777, fT 178 GHz (42.0 GHz with a 0.4 pF Cex), Rb + rE 7.28 ohm, cascode-equation NF 0.70 dB. Not rerun since Cex went to 0.5 pF |
-| `make iip3` | two -30 dBm tones 1 MHz apart at 3.5 and 3.7 GHz, power-up transient, tt | -6.39 dBm low band, -5.34 dBm high band |
+| `make iip3` | two -30 dBm tones 1 MHz apart at 3.5 and 3.7 GHz after a power-up transient, extracted core at tt, ss_cold and ff_hot, through signoff sim | tt -5.88 / -5.00 dBm, ss_cold -7.73 / -7.07 dBm, ff_hot -3.94 / -2.40 dBm (3.5 / 3.7 GHz); 72 to 74 min of CPU a case |
 | `make inductance-sweep` | K and B1 against the Q1 emitter return alone, 0 to 0.5 nH, ff_hot at -40 C | K 1.64 at no return, 2.42 at 0.1 nH, B1 0.24 or more |
 | `make feedback-sweep` | K and mu from 0.1 to 6 GHz against the OUT-to-IN resistor, 1.12 to 8 kohm, tt | K passes 1 near 2.56 kohm (low) and 2.67 kohm (high), the design uses 6.5 kohm (K 2.81) |
 | `make blocks` | block decks of both biases at tt: power-up, supply tones and the AC loop gain of each local loop | Ic1 5.15 mA, base-bias path 41.4 to 56.3 dB from 1 to 100 MHz, reference loop -9.3 dB, Qr loop 101 degrees of margin, cascode-bias loop 108 degrees, supply to CASC 0.026 at 1 MHz |
-| `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every row holds but vce_peak and, at slow transistors with fast passives and 100 C, the sparam and stability rows, whose operating point fails (listed); lowest VCE at slow, hot, 2.0 V is 0.564 V |
+| `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); lowest VCE at slow, hot, 2.0 V is 0.564 V; the sparam and stability operating point at slow transistors with fast passives and 100 C converges since those decks take the default reltol |
 | `make layout-plot` | picture of the drawn core | doc/plots/lna_core_layout.png |
+| `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png; S21 peaks below each band (3.23 and 3.36 GHz at tt) on a broad curve |
 
 ## Documents
 
+* doc/datasheet.md describes the LNA for its users: ports, operating conditions, every
+  row with its source and run, the model beside the transistors, area and curves.
 * doc/design_review.rst holds the review of the plan, each finding with its fix and the run
   that covers it.
 * doc/failures.rst holds a note for each design failure met, with its cause and fix.
+* doc/attempts holds the record of each attempt at the peak power-up stress row.
