@@ -23,8 +23,6 @@ def coil(element, omega):
 
 def capacitor(element, omega):
     """Capacitor with its series resistance."""
-    if omega == 0:
-        return 0j
     return 1 / (element["r"] + 1 / (1j * omega * element["c"]))
 
 
@@ -43,7 +41,7 @@ def hybrid_pi(network, transistor, base, collector, emitter, inner, omega):
     network.admittance(c, e, transistor["go"])
     network.transconductance(c, e, b, e, transistor["gm"])
     network.impedance(c, collector, transistor["rc"])
-    substrate = 1 / (transistor["rsub"] + 1 / (1j * omega * transistor["ccs"])) if omega else 0j
+    substrate = 1 / (transistor["rsub"] + 1 / (1j * omega * transistor["ccs"]))
     network.admittance(collector, GROUND, substrate)
 
 
@@ -93,10 +91,7 @@ def build(params, state_name, frequency, temperature=None, feed=None):
     hybrid_pi(network, state["q1"], "bias", "c1", "emit", ("b1", "e1", "c1i"), omega)
     hybrid_pi(network, state["q2"], "b2", "tank", "c1", ("b2i", "e2i", "c2i"), omega)
     network.impedance("casc", "b2", state["r_stop"])
-    if omega:
-        network.impedance("casc", GROUND, 1j * omega * params["cascode_base_return"])
-    else:
-        network.admittance("casc", GROUND, FORCING)
+    network.impedance("casc", GROUND, 1j * omega * params["cascode_base_return"])
 
     # tank and output match
     network.admittance("tank", GROUND, coil(coils["ld"], omega))

@@ -81,7 +81,8 @@ def setUpModule():
         head = handle.read(300)
     with open(os.path.join(folder, "truncated.gds"), "wb") as handle:
         handle.write(head)
-    shutil.copy(os.path.join(CASES, "garbled.gds"), folder)
+    # a text file under a GDS name
+    shutil.copy(os.path.join(CASES, "garbled.txt"), os.path.join(folder, "garbled.gds"))
 
     def run(item):
         name, (script, gds, settings) = item
