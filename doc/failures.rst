@@ -204,3 +204,16 @@ its well) and moved the worst tone by 0.03 dB, so that path is not the cause, an
 re-route was not kept. The remaining candidates are the tracks beside VDDB in the top cell
 (BIAS, QBASE and MIRROR see about 0.5 to 1 fF each) and the CASC route. The cause is not
 found yet.
+
+Model transistor fit at ff_hot
+------------------------------
+
+The first model bench fitted rb, Cpi, Cmu and Ccs of each cascode device to its simulated Y
+parameters at the band centre. At ff_hot the fit for Q2 missed by 1.5 %, since Re Y11 barely
+moves with rb there and the step ran rb away. rb is now taken from the device itself (the
+model card's extrinsic base resistance plus 1/gx at the operating point), and only the three
+capacitances are fitted, to Im Y11, Im Y12 and Im Y22; Ccs may come out slightly negative
+because the device splits its base-collector capacitance between inner and outer base. The
+bench prints how far the hybrid-pi's Y21 and Re Y11 then lie from the device's (up to 2.5 %
+and 15.6 %, both at ss_cold, model bench of the release run), and the gain agrees with the
+transistor S21 within 0.15 dB at every corner.
