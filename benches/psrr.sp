@@ -35,7 +35,9 @@ foreach frequency 3000000 1000000 10000000 30000000 100000000
   alter @Vtone[sin] = [ 0 10m $frequency $&tone_on ]
   let pulse_period = 4 * edge
   alter @Vsteps[pulse] = [ 0 1 $&tone_on $&edge $&edge $&edge $&pulse_period ]
-  tran 10n $&stop 0 200n
+  * The record begins at the tone (TSTART) because the measurement counts the settling
+  * period from its first point. With the power-up kept, a short record would pass.
+  tran 10n $&stop $&tone_on 200n
   let vdd = v(pin)
   let ie = l.xdut.xle.l1#branch
   wrdata psrr_f{$frequency}.txt vdd ie

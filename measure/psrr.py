@@ -9,6 +9,7 @@ from .wrdata import increasing, read
 
 TONES = (1e6, 3e6, 10e6, 30e6, 100e6)
 PERIODS = 2
+SETTLING_PERIODS = 1
 POINTS_PER_PERIOD = 256
 MIN_WINDOW_POINTS = 100
 
@@ -29,6 +30,16 @@ def detrend(grid, samples, frequency):
 
 def ratio_db(time, vdd, current, frequency, path="record"):
     """20 log10 of (dV/V)/(dI/I) over the last two periods of one record."""
+    # The length counts from the record's first point, which the deck puts at the tone's
+    # start. Slack of 1e-3 period covers the nine digits of the wrdata time column.
+    needed = SETTLING_PERIODS + PERIODS
+    length = time[-1] - time[0]
+    if length * frequency < needed - 1e-3:
+        raise MeasureError(
+            f"{path}: record of {length * 1e9:.4g} ns holds {length * frequency:.3g} periods "
+            f"at {frequency / 1e6:g} MHz, {needed} needed ({needed / frequency * 1e9:.4g} ns), "
+            f"{SETTLING_PERIODS} to settle and {PERIODS} to measure")
+
     start, inside = last_periods(time, frequency, PERIODS, path)
     if inside < MIN_WINDOW_POINTS:
         raise MeasureError(

@@ -1,4 +1,4 @@
-"""S-parameter figures of both band states: gain, input match, stability, flatness."""
+"""S-parameter figures of both band states: gain, input match, stability, flatness, gain peak."""
 
 import os
 
@@ -10,6 +10,8 @@ from .wrdata import FormatError, increasing, read
 STATES = ("low", "high")
 VECTORS = ("s11", "s21", "s12", "s22")
 STABILITY_SPAN = (0.1e9, 20e9)
+PEAK_SPAN = (3.0e9, 4.2e9)
+PEAK_STEP = 10e6
 
 
 def db20(values):
@@ -33,6 +35,39 @@ def rollett_k(s11, s21, s12, s22):
 def b1(s11, s21, s12, s22):
     delta = determinant(s11, s21, s12, s22)
     return 1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(delta) ** 2
+
+
+def peak_frequency(frequency, s21, path):
+    """Frequency of the largest |S21| from 3.0 to 4.2 GHz, refined by a parabola in dB."""
+    low, high = PEAK_SPAN
+    inside = np.flatnonzero(band_mask(frequency, low, high))
+    window = frequency[inside]
+
+    edges = np.concatenate([[low], window, [high]])
+    gaps = np.diff(edges)
+    widest = int(np.argmax(gaps))
+    if gaps[widest] > PEAK_STEP * (1 + 1e-6):
+        raise MeasureError(
+            f"{path}: {gaps[widest] / 1e6:.4g} MHz from {edges[widest] / 1e9:g} to "
+            f"{edges[widest + 1] / 1e9:g} GHz without a point, the S21 peak needs "
+            f"{PEAK_STEP / 1e6:g} MHz steps or finer from {low / 1e9:g} to {high / 1e9:g} GHz")
+
+    gain = db20(s21[inside])
+    top = int(np.argmax(gain))
+    if top in (0, window.size - 1):
+        end = "first" if top == 0 else "last"
+        raise MeasureError(
+            f"{path}: S21 is largest at {window[top] / 1e9:g} GHz, the {end} point from "
+            f"{low / 1e9:g} to {high / 1e9:g} GHz, so it rises beyond and has no peak inside")
+
+    # Offsets in GHz keep the fit well conditioned.
+    offset = (window[top - 1:top + 2] - window[top]) / 1e9
+    points = gain[top - 1:top + 2]
+    if not np.all(np.isfinite(points)):
+        raise MeasureError(
+            f"{path}: S21 is zero beside its largest point at {window[top] / 1e9:g} GHz")
+    curvature, slope, _ = np.polyfit(offset, points, 2)
+    return window[top] - 1e9 * slope / (2 * curvature)
 
 
 def load(path):
@@ -63,6 +98,7 @@ def state_figures(data, state, path):
     stability = rollett_k(s11[span], s21[span], s12[span], s22[span])
     if not np.all(np.isfinite(stability)):
         raise MeasureError(f"{path}: S12 S21 is zero somewhere, so K has no finite value there")
+    peak = peak_frequency(frequency, s21, path)
     return {
         "s21_min_db": gain.min(),
         "s11_max_db": match.max(),
@@ -71,6 +107,7 @@ def state_figures(data, state, path):
         "k_min": stability.min(),
         "b1_min": b1(s11[span], s21[span], s12[span], s22[span]).min(),
         "flat_db": gain.max() - gain.min(),
+        "peak_ghz": peak / 1e9,
     }
 
 
@@ -92,6 +129,8 @@ def figures(folder):
     values = {
         name: pick(per_state[state][name] for state in STATES) for name, pick in worst.items()
     }
+    for state in STATES:
+        values[f"peak_{state}_ghz"] = per_state[state]["peak_ghz"]
 
     details = []
     for state in STATES:
@@ -102,7 +141,8 @@ def figures(folder):
             f"S21 {summary['s21_min_db']:.2f} dB min, S11 {summary['s11_max_db']:.2f} dB max, "
             f"S22 {summary['s22_max_db']:.2f} dB max, S12 {summary['s12_max_db']:.2f} dB max, "
             f"K {summary['k_min']:.3f} min, B1 {summary['b1_min']:.3f} min, "
-            f"ripple {summary['flat_db']:.2f} dB")
+            f"ripple {summary['flat_db']:.2f} dB, "
+            f"S21 peak at {summary['peak_ghz']:.3f} GHz")
     return values, details
 
 

@@ -69,9 +69,11 @@ class Folder(unittest.TestCase):
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def assertFails(self, module):
-        with self.assertRaises(MeasureError):
+    def assertFails(self, module, reason=None):
+        with self.assertRaises(MeasureError) as raised:
             module.figures(self.folder)
+        if reason is not None:
+            self.assertRegex(str(raised.exception), reason)
         result = run_command(module.__name__.split(".")[-1], self.folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("error", result.stderr)
@@ -137,18 +139,31 @@ MISMATCHED = (0.3 + 0.4j, 4j, 0.05, 0.6, 1.06, 0.856)
 UNSTABLE = (0.1, 5.0, 0.2, 0.95, 0.4532625, -0.711525)
 DEFAULT = (0.1, amplitude(15), 0.01, 0.1)
 STEP = 50e6
+SWEEP_STEP = 10e6
 
 
-def sweep(points, first=1, last=401, step=STEP):
-    """Two-port on a grid of step * k with the given points (index k) overridden."""
+def sweep(points, first=5, last=2005, step=SWEEP_STEP):
+    """Two-port on a grid of step * k with the given points (index k) overridden.
+
+    S21 peaks at 15.5 dB on the single point at 3.2 GHz, below the low band.
+    """
     index = np.arange(first, last + 1)
     ports = [np.full(index.size, value, dtype=complex) for value in DEFAULT]
-    traps = {1: UNSTABLE[:4], 401: UNSTABLE[:4], 60: (amplitude(-1), 1.0, 0.01, 0.1)}
+    traps = {5: UNSTABLE[:4], 2005: UNSTABLE[:4], 300: (amplitude(-1), 1.0, 0.01, 0.1),
+             320: (DEFAULT[0], amplitude(15.5), DEFAULT[2], DEFAULT[3])}
     for k, values in list(traps.items()) + list(points.items()):
         if first <= k <= last:
             for port, value in zip(ports, values):
                 port[k - first] = value
     return index * step, ports
+
+
+def tank_s21(frequency, centre, resistance=200.0, capacitance=1e-12, transconductance=0.05):
+    """Transconductance into a parallel RLC tank resonant at centre, 20 dB at the peak."""
+    omega = 2 * np.pi * frequency
+    inductance = 1 / ((2 * np.pi * centre) ** 2 * capacitance)
+    admittance = 1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    return -transconductance / admittance
 
 
 def gain_point(db):
@@ -181,17 +196,18 @@ class SparamTest(Folder):
         self.assertEqual(float(sparam.rollett_k(0.2, 5.0, 0.0, 0.3)), math.inf)
 
     def test_worst_of_both_states(self):
-        # Points are placed in the low band (k 68 to 72) and moved up by 4 for the high band.
-        first = {70: gain_point(13.2), 68: match_point(-9.5), 71: output_point(-7),
-                 69: reverse_point(-30), 2: MISMATCHED[:4]}
-        second = {70: gain_point(14.1), 72: match_point(-11), 71: output_point(-9),
-                  69: reverse_point(-25), 400: MATCHED[:4]}
+        # Points are placed in the low band (k 340 to 360) and moved up by 20 for the high band.
+        first = {350: gain_point(13.2), 340: match_point(-9.5), 355: output_point(-7),
+                 345: reverse_point(-30), 10: MISMATCHED[:4]}
+        second = {350: gain_point(14.1), 360: match_point(-11), 355: output_point(-9),
+                  345: reverse_point(-25), 2000: MATCHED[:4]}
         expected = {"s21_min_db": 13.2, "s11_max_db": -9.5, "s22_max_db": -7,
-                    "s12_max_db": -25, "k_min": 1.06, "b1_min": 0.75, "flat_db": 1.8}
+                    "s12_max_db": -25, "k_min": 1.06, "b1_min": 0.75, "flat_db": 1.8,
+                    "peak_low_ghz": 3.2, "peak_high_ghz": 3.2}
         for low, high in ((first, second), (second, first)):
             with self.subTest(worst="low" if low is first else "high"):
                 self.write_state("low", low)
-                self.write_state("high", {k + 4 if 60 < k < 80 else k: point
+                self.write_state("high", {k + 20 if 300 < k < 400 else k: point
                                           for k, point in high.items()})
                 values, details = sparam.figures(self.folder)
                 self.assertEqual(set(values), set(expected))
@@ -201,17 +217,21 @@ class SparamTest(Folder):
 
     def test_command_output(self):
         self.write_state("low", {})
-        self.write_state("high", {73: gain_point(16)})
+        self.write_state("high", {365: gain_point(16)})
         result = run_command("sparam", environment={"SIGNOFF_DIR": self.folder})
         self.assertEqual(result.returncode, 0, result.stderr)
         values = parse_figures(result.stdout)
         self.assertEqual(list(values), ["s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db",
-                                        "k_min", "b1_min", "flat_db"])
+                                        "k_min", "b1_min", "flat_db",
+                                        "peak_low_ghz", "peak_high_ghz"])
         self.assertAlmostEqual(values["s21_min_db"], 15, places=5)
         self.assertAlmostEqual(values["s11_max_db"], -20, places=5)
         self.assertAlmostEqual(values["s22_max_db"], -20, places=5)
         self.assertAlmostEqual(values["s12_max_db"], -40, places=5)
         self.assertAlmostEqual(values["flat_db"], 1, places=5)
+        self.assertAlmostEqual(values["peak_low_ghz"], 3.2, places=6)
+        self.assertAlmostEqual(values["peak_high_ghz"], 3.65, places=6)
+        self.assertIn("S21 peak at 3.650 GHz", result.stdout)
 
     def test_bad_input_fails(self):
         self.write_state("low", {})
@@ -219,8 +239,8 @@ class SparamTest(Folder):
             self.assertFails(sparam)
         cases = {
             "sparse band": {"step": 100e6, "first": 1, "last": 200},
-            "sweep ends short": {"last": 399},
-            "sweep starts late": {"first": 3},
+            "sweep ends short": {"last": 1995},
+            "sweep starts late": {"first": 15},
         }
         for label, grid in cases.items():
             with self.subTest(label):
@@ -236,8 +256,70 @@ class SparamTest(Folder):
                 handle.write(" 2.1e10 0.1 0.0 ; 5.6\n")
             self.assertFails(sparam)
         with self.subTest("unilateral"):
-            self.write_state("high", {300: (0.1, 5.0, 0.0, 0.1)})
+            self.write_state("high", {1500: (0.1, 5.0, 0.0, 0.1)})
             self.assertFails(sparam)
+
+    # S21 peak of each band state
+
+    def write_tank(self, state, centre, step=SWEEP_STEP, skip=()):
+        frequency = np.arange(round(0.05e9 / step), round(20.05e9 / step) + 1) * step
+        keep = ~np.isin(np.round(frequency / 1e6), skip)
+        frequency = frequency[keep]
+        count = frequency.size
+        write_wrdata(self.path(f"sp_{state}.txt"), ("frequency", frequency),
+                     [("s11", np.full(count, 0.1 + 0j)), ("s21", tank_s21(frequency, centre)),
+                      ("s12", np.full(count, 0.01 + 0j)), ("s22", np.full(count, 0.1 + 0j))])
+
+    def test_peak_between_grid_points(self):
+        self.write_tank("low", 3.537e9)
+        self.write_tank("high", 3.70e9)
+        values, details = sparam.figures(self.folder)
+        self.assertAlmostEqual(values["peak_low_ghz"], 3.537, delta=0.002)
+        self.assertAlmostEqual(values["peak_high_ghz"], 3.70, delta=0.002)
+        self.assertIn("S21 peak at 3.537 GHz", details[0])
+
+    def test_peak_follows_its_own_state(self):
+        for low, high in ((3.45, 3.72), (3.72, 3.45)):
+            with self.subTest(low=low, high=high):
+                self.write_tank("low", low * 1e9)
+                self.write_tank("high", high * 1e9)
+                values, _ = sparam.figures(self.folder)
+                self.assertAlmostEqual(values["peak_low_ghz"], low, delta=0.002)
+                self.assertAlmostEqual(values["peak_high_ghz"], high, delta=0.002)
+
+    def test_peak_at_window_edge_fails(self):
+        self.write_tank("low", 3.5e9)
+        for centre, end in ((2.7e9, "first"), (4.6e9, "last")):
+            with self.subTest(centre=centre):
+                self.write_tank("high", centre)
+                self.assertFails(sparam, f"largest at .* the {end} point")
+
+    def test_coarse_peak_sweep_fails(self):
+        self.write_tank("low", 3.5e9)
+        with self.subTest("20 MHz steps"):
+            self.write_tank("high", 3.7e9, step=20e6)
+            self.assertFails(sparam, "10 MHz steps or finer")
+        with self.subTest("one point missing"):
+            self.write_tank("high", 3.7e9, skip=[3800])
+            self.assertFails(sparam, "20 MHz from 3.79 to 3.81 GHz")
+
+    def test_garbled_peak_sweep_fails(self):
+        self.write_tank("low", 3.5e9)
+        self.write_tank("high", 3.7e9)
+        with open(self.path("sp_high.txt")) as handle:
+            lines = handle.readlines()
+        row = next(number for number, line in enumerate(lines) if " 3.70000000e+09 " in line)
+        with self.subTest("text field"):
+            fields = lines[row].split()
+            fields[3] = "-1.2e+"
+            garbled = lines[:row] + [" " + " ".join(fields) + "\n"] + lines[row + 1:]
+            with open(self.path("sp_high.txt"), "w") as handle:
+                handle.writelines(garbled)
+            self.assertFails(sparam, "not a number")
+        with self.subTest("cut inside a row"):
+            with open(self.path("sp_high.txt"), "w") as handle:
+                handle.writelines(lines[:row] + [lines[row][:40]])
+            self.assertFails(sparam, "fields")
 
 
 # Noise figure
@@ -363,6 +445,20 @@ class PsrrTest(Folder):
             with self.subTest(frequency=frequency):
                 time, vdd, ie = psrr_record(frequency, ratio)
                 self.assertAlmostEqual(psrr.ratio_db(time, vdd, ie, frequency), ratio, places=2)
+
+    def test_record_from_tone_start(self):
+        tone_on = 40e-6
+        for frequency in (1e6, 100e6):
+            for periods in (1.0, 2.0):
+                with self.subTest(frequency=frequency, periods=periods):
+                    time, vdd, ie = psrr_record(frequency, 36.0, periods=periods)
+                    length = f"{periods / frequency * 1e9:.4g} ns"
+                    with self.assertRaisesRegex(MeasureError, f"{length} .* 3 needed"):
+                        psrr.ratio_db(tone_on + time, vdd, ie, frequency)
+            with self.subTest(frequency=frequency, periods=3):
+                time, vdd, ie = psrr_record(frequency, 36.0, periods=3.0)
+                self.assertAlmostEqual(psrr.ratio_db(tone_on + time, vdd, ie, frequency), 36.0,
+                                       places=2)
 
     def test_lowest_tone(self):
         for ratios in ((31.5, 40, 45, 38, 35), (40, 45, 38, 35, 31.5)):

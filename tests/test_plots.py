@@ -30,13 +30,12 @@ TONE_RATIOS_DB = {1e6: 42.0, 3e6: 31.0, 10e6: 35.0, 30e6: 38.0, 100e6: 45.0}
 
 
 def write_psrr(folder, ratios=TONE_RATIOS_DB, periods=3):
-    """Power-up tail and tone records as the psrr bench writes them, one file per tone."""
+    """Tone records as the psrr bench writes them, from the tone's start, one file per tone."""
     vdd, ripple, current = 2.2, 0.01, 5e-3
     for frequency, ratio in ratios.items():
         tone_on = 40e-6
-        time = np.concatenate([np.linspace(0, tone_on, 50, endpoint=False),
-                               tone_on + np.arange(periods * 256 + 1) / (256 * frequency)])
-        phase = 2 * np.pi * frequency * np.clip(time - tone_on, 0, None)
+        time = tone_on + np.arange(periods * 256 + 1) / (256 * frequency)
+        phase = 2 * np.pi * frequency * (time - tone_on)
         relative = ripple / vdd / 10 ** (ratio / 20)
         supply = vdd + ripple * np.sin(phase)
         # the emitter current falls as the supply rises, so its sign must not matter
