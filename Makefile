@@ -1,10 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings layout-plot rule-check model plots
 
-# whole sign-off of the configuration, every corner and sample
-sim:
+# whole sign-off of the configuration, every corner and sample, on the drawn core
+sim: build/gds/lna_core.gds
 	signoff run $(CONFIG)
 
 test:

@@ -217,3 +217,27 @@ because the device splits its base-collector capacitance between inner and outer
 bench prints how far the hybrid-pi's Y21 and Re Y11 then lie from the device's (up to 2.5 %
 and 15.6 %, both at ss_cold, model bench of the release run), and the gain agrees with the
 transistor S21 within 0.15 dB at every corner.
+
+Band states below their bands and an output network that was not a match
+------------------------------------------------------------------------
+
+On the extracted core at tt the S21 peaks sat at 3.23 GHz (BAND low) and 3.36 GHz (BAND
+high), so each band lost its gain toward the upper edge (flatness 1.01 dB), and S22 was
+-6.8 dB at worst in band. Cs (0.5 pF) and Lsh (4 nH) had been sized to resonate at the band
+centres. They presented about 166 ohm to a tank of about 300 ohm, and their 0.5 pF loaded
+the tank as well. The switched branch moved the peak by only 0.13 GHz, because the off
+switch keeps part of Csw in the tank.
+
+We sized the output network as an L match at 3.6 GHz and the bank around it, in scratch
+copies of the extracted sparam runs with the sizes patched (about 80 runs). Cs is now
+15.5 um (0.36 pF) with Lsh 2.2 nH. A larger Lsh, as first planned, gave a worse S22 in the
+low band. Cfix went from 14.5 to 11.4 um and Csw from 9.5 to 10.5 um, with an 80 um switch
+for a branch Q of 11.6. Cfix and Csw were set so that cap wcs and bcs lose the same gain in
+each band (lowest S21 17.42 and 17.40 dB low, 18.04 and 17.97 dB high, with only the cap corner moved from tt). On the redrawn
+and re-extracted core at tt the peaks are at 3.506 and 3.716 GHz, the flatness is 0.29 dB
+and S22 is -12.53 dB (`signoff sim signoff/lna.toml sparam`).
+
+The supply decoupling is part of the tank. Holding VDD with 1 uF at the pins moved the low
+peak from 3.506 to 3.427 GHz, because the 24 pF decoupling and the 1 nH supply lead add
+about -2 ohm in series with Ld. The model had tied Ld to ground and read 0.84 dB too much
+gain at ff_hot after the change.

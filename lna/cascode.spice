@@ -20,8 +20,10 @@ XCin IN BIAS cap_cmim w=44u l=44u
 * Cex 0.5 pF: lowers the input Q for IIP3 and holds the match as gm moves over corners
 XCex BIAS EMIT cap_cmim w=18u l=18u
 
-* output series cap, 0.5 pF, matches the tank to 50 ohm with Lsh
-XCs TANK OUT cap_cmim w=18u l=18u
+* output series cap, 0.36 pF: with Lsh = 2.2 nH an L match from the loaded tank (about
+* 400 ohm once Cs no longer loads it with 0.5 pF) to 50 ohm at 3.6 GHz; S22 -12.8 and -12.5 dB
+* in the two bands (extracted, tt)
+XCs TANK OUT cap_cmim w=15.5u l=15.5u
 
 * feedback OUT to IN, 25 squares, about 6.5 kohm (5.9 kohm at res bcs)
 * K stays above 1.6 at every corner with no emitter return at all

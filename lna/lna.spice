@@ -6,7 +6,7 @@ Xcore IN EMIT TANK RFOUT BAND VDD VSS CGND lna_core
 XLb RFIN IN coil l=2.85n srf=15g
 XLe EMIT EGND coil l=0.2n srf=60g               ; all the degeneration that stability needs
 XLd VDD TANK coil l=2.0n srf=20g
-XLsh RFOUT VSS coil l=4.0n srf=12g
+XLsh RFOUT VSS coil l=2.2n srf=12g              ; output match with Cs; srf kept at the 4 nH coil's
 
 * ground returns that no capacitance extraction sees
 * The emitter return is uncertain, 0 to 0.1 nH, and the stability bench sweeps it; the other

@@ -27,6 +27,8 @@ OP_TOLERANCE = 5e-3
 CURRENT_TOLERANCE = 0.02
 COIL_Q = 10
 COIL_Q_FREQUENCY = 3.6e9
+# supply lead of the sparam and noise benches
+SUPPLY_LEAD = {"r": 0.5, "l": 1e-9}
 ERRORS = (
     re.compile(r"^\s*(error|fatal)", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -121,8 +123,8 @@ def supplies(copies):
     lines = []
     for name, band in copies:
         lines += [f"Vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP:g} {{vdd}})",
-                  f"Rlead_{name} supply_{name} lead_{name} 0.5",
-                  f"Llead_{name} lead_{name} vdd_{name} 1n",
+                  f"Rlead_{name} supply_{name} lead_{name} {SUPPLY_LEAD['r']:g}",
+                  f"Llead_{name} lead_{name} vdd_{name} {SUPPLY_LEAD['l']:g}",
                   f"Vband_{name} band_drive_{name} 0 {band}",
                   f"Rband_{name} band_drive_{name} band_{name} 1k"]
     return lines
@@ -316,12 +318,13 @@ def passive_deck(roles, env, frequency, gate):
     lines += [f"Vgate gate 0 dc {gate}", "Vvdd vdd 0 dc {vdd}"]
     body = []
     one_port = {"cin": roles.cin, "cex": roles.cex, "cs": roles.cs, "r_stop": roles.r_stop,
-                "feed": roles.bias_feed}
+                "feed": roles.bias_feed, "decoupling": roles.decoupling + roles.rail_feed}
     for name, devices in one_port.items():
         lines.append(f"V{name} {name}_a 0 dc 0 ac 1")
         for k, device in enumerate(devices):
             near, far = device.nets[:2]
-            keep = {"cin": "in", "cex": "bias", "cs": "tank", "r_stop": "casc", "feed": "bias"}[name]
+            keep = {"cin": "in", "cex": "bias", "cs": "tank", "r_stop": "casc", "feed": "bias",
+                    "decoupling": "vdd"}[name]
             a, b = (f"{name}_a", "0") if near == keep else ("0", f"{name}_a")
             lines.append(device.line([a, b, *(["0"] * (len(device.nets) - 2))],
                                      name=f"X{name}{k}"))
@@ -340,7 +343,7 @@ def passive_deck(roles, env, frequency, gate):
         body += [f"let rfb{label}_re = real(-i({source}))", f"print rfb{label}_re",
                  f"let rfb{label}_im = imag(-i({source}))", f"print rfb{label}_im"]
 
-    # the bank with its extracted wiring, switch gates held
+    # the bank with its extracted wiring, switch gates and VDD held
     gates = set(roles.switch_gates())
 
     def bank_net(net):
@@ -389,8 +392,9 @@ def passives(folder, roles, env):
         series = -y12
         element["rfb"] = {"r": 1 / series.real, "c_parallel": series.imag / omega,
                           "c_out": (y11 + y12).imag / omega, "c_in": (y22 + y21).imag / omega}
-        bank = y("bank")
-        element["bank"] = {"g": bank.real, "c": bank.imag / omega}
+        for name in ("bank", "decoupling"):
+            admittance = y(name)
+            element[name] = {"g": admittance.real, "c": admittance.imag / omega}
         result[s] = element
     return result
 
@@ -451,7 +455,8 @@ def deembed_bias_feed(params, state_name, measured):
 def supply_transfers(folder, env, op):
     lines = header("Model bench: supply ripple to the bias nodes, band low", env)
     lines += [f".include {ROOT / 'lna' / 'lna.spice'}", "",
-              "Vsupply supply 0 dc {vdd} ac 1", "Rlead supply lead 0.5", "Llead lead pin 1n",
+              "Vsupply supply 0 dc {vdd} ac 1", f"Rlead supply lead {SUPPLY_LEAD['r']:g}",
+              f"Llead lead pin {SUPPLY_LEAD['l']:g}",
               "Vband band_drive 0 0", "Rband band_drive band 1k",
               "Xlow rfin rfout band pin 0 lna", "Rsource rfin 0 50", "Rload rfout 0 50"]
     body = op_prints(["low"])
@@ -537,6 +542,7 @@ def extract(folder, env):
         "cascode_base_return": cascode_return,
         "frequency_hz": dict(STATES),
         "coils": coils,
+        "supply_lead": dict(SUPPLY_LEAD),
         "states": {},
     }
     for s in STATES:
@@ -546,6 +552,7 @@ def extract(folder, env):
             "q2": {k: v for k, v in devices[s]["q2"].items() if k in parameters.TRANSISTOR},
             "cin": element["cin"], "cex": element["cex"], "cs": element["cs"],
             "rfb": element["rfb"], "r_stop": element["r_stop"], "bank": element["bank"],
+            "decoupling": element["decoupling"],
             "bias_feed": {"spacing_hz": SPACING, "spacing_admittance": [0.0, 0.0],
                           "rf": element["feed_rf"]},
             "wiring": {"ground": ground, "coupling": coupling},

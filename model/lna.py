@@ -9,7 +9,7 @@ from .volterra import Stage, exponential_series, iip3_dbm
 
 STATES = ("low", "high")
 NODES = ("rfin", "in", "bias", "b1", "e1", "emit", "c1i", "c1", "casc", "b2", "b2i", "e2i",
-         "c2i", "tank", "out")
+         "c2i", "tank", "vdd", "out")
 # a forced node voltage is a node tied to a source through this admittance
 FORCING = 1e6
 
@@ -43,6 +43,11 @@ def hybrid_pi(network, transistor, base, collector, emitter, inner, omega):
     network.impedance(c, collector, transistor["rc"])
     substrate = 1 / (transistor["rsub"] + 1 / (1j * omega * transistor["ccs"]))
     network.admittance(collector, GROUND, substrate)
+
+
+def series(element, omega):
+    """Resistance in series with an inductance."""
+    return 1 / (element["r"] + 1j * omega * element["l"])
 
 
 def emitter_path(params, omega):
@@ -94,10 +99,14 @@ def build(params, state_name, frequency, temperature=None, feed=None):
     network.impedance("casc", GROUND, 1j * omega * params["cascode_base_return"])
 
     # tank and output match
-    network.admittance("tank", GROUND, coil(coils["ld"], omega))
+    network.admittance("tank", "vdd", coil(coils["ld"], omega))
     network.admittance("tank", GROUND, parallel(state["bank"], omega))
     network.admittance("tank", "out", capacitor(state["cs"], omega))
     network.admittance("out", GROUND, coil(coils["lsh"], omega))
+
+    # core decoupling and the bench's supply lead
+    network.admittance("vdd", GROUND, parallel(state["decoupling"], omega))
+    network.admittance("vdd", GROUND, series(params["supply_lead"], omega))
 
     # extracted wiring
     for node, value in state["wiring"]["ground"].items():
@@ -112,13 +121,15 @@ def build(params, state_name, frequency, temperature=None, feed=None):
 
 def add_noise(network, params, state, omega, kelvin, frequency, feed):
     coils = params["coils"]
-    for name, a, b in (("lb", "rfin", "in"), ("ld", "tank", GROUND), ("lsh", "out", GROUND)):
+    for name, a, b in (("lb", "rfin", "in"), ("ld", "tank", "vdd"), ("lsh", "out", GROUND)):
         network.thermal(a, b, coil(coils[name], omega), kelvin, f"coil {name}")
     network.thermal("emit", GROUND, emitter_path(params, omega), kelvin, "coil le")
     network.thermal("out", "in", 1 / state["rfb"]["r"], kelvin, "feedback resistor")
     network.thermal("bias", GROUND, bias_feed(state, frequency) if feed is None else feed,
                     kelvin, "bias feed")
     network.thermal("tank", GROUND, parallel(state["bank"], omega), kelvin, "tank bank")
+    network.thermal("vdd", GROUND, parallel(state["decoupling"], omega), kelvin, "decoupling")
+    network.thermal("vdd", GROUND, series(params["supply_lead"], omega), kelvin, "supply lead")
     network.thermal("casc", "b2", 1 / state["r_stop"], kelvin, "q2 base stopper")
     for name, nodes in (("q1", ("bias", "b1", "e1", "emit", "c1i")),
                         ("q2", ("b2", "b2i", "e2i", "c1", "c2i"))):
@@ -196,6 +207,8 @@ def supply_paths(params, frequency, state_name="low"):
     state = params["states"][state_name]
     omega = 2 * math.pi * frequency
     result = {}
+    # VDD stays free: it hangs off the forced TANK through Ld, and the measured ripple at TANK
+    # already carries what the pin does.
     for node in ("bias", "casc", "tank"):
         network = build(params, state_name, frequency)
         for forced in ("bias", "casc", "tank"):

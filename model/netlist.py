@@ -141,7 +141,8 @@ class Roles:
         self.cex = self._between("cap_cmim", "bias", "emit")
         self.cs = self._between("cap_cmim", "tank", "out")
         self.rfb = self._between("rppd", "out", "in")
-        for name in ("q1", "q2", "cin", "cex", "cs", "rfb"):
+        self.decoupling = self._between("cap_cmim", "vdd", "vss")
+        for name in ("q1", "q2", "cin", "cex", "cs", "rfb", "decoupling"):
             if not getattr(self, name):
                 raise NetlistError(f"no device found for {name}")
         bases = {d.nets[1] for d in self.q2}
@@ -156,8 +157,16 @@ class Roles:
         if not self.bias_feed:
             raise NetlistError("no resistor feeds bias")
         self.bank, self.bank_nets = self._bank()
+
+        # The rail filter's series resistor loads VDD at RF through the rail's 20 pF shunt, a few
+        # ohms there, so it is measured with the decoupling and its far end held.
+        banked = set(id(d) for d in self.bank)
+        self.rail_feed = [d for d in devices if d.kind in ("rsil", "rppd", "rhigh")
+                          and "vdd" in d.nets[:2] and id(d) not in banked]
+
         self.model_nets = {"in": "in", "bias": "bias", "emit": "emit", "c1": "c1",
-                           "tank": "tank", "out": "out", "casc": "casc", self.q2_base: "b2"}
+                           "tank": "tank", "vdd": "vdd", "out": "out", "casc": "casc",
+                           self.q2_base: "b2"}
 
     def _between(self, kind, a, b):
         return [d for d in self.devices if d.kind == kind and set(d.nets[:2]) == {a, b}]

@@ -12,6 +12,7 @@ SCHEMA = {
     "cascode_base_return": None,
     "frequency_hz": {"low": None, "high": None},
     "coils": {name: {"l": None, "r": None, "c": None} for name in ("lb", "le", "ld", "lsh")},
+    "supply_lead": {"r": None, "l": None},
     "supply": {"vdd": None, "emitter_current": None, "tones": [
         {"frequency_hz": None, "transfer": {"bias": [None], "casc": [None], "tank": [None]}}]},
     "states": {state: {
@@ -23,6 +24,7 @@ SCHEMA = {
         "rfb": {"r": None, "c_parallel": None, "c_in": None, "c_out": None},
         "r_stop": None,
         "bank": {"g": None, "c": None},
+        "decoupling": {"g": None, "c": None},
         "bias_feed": {"spacing_hz": None, "spacing_admittance": [None],
                       "rf": {"g": None, "c": None}},
         "wiring": {"ground": {}, "coupling": {}},

@@ -182,6 +182,40 @@ class ModelTest(unittest.TestCase):
         for frequency in base:
             self.assertAlmostEqual(base[frequency] - twice[frequency], 20 * math.log10(2), places=9)
 
+    def test_supply_pin_raises_the_tank(self):
+        # the decoupling and the lead put about -2 ohm in series with Ld's 44 ohm at 3.5 GHz,
+        # so the peak sits about 2 % above the one with VDD held
+        params = tt_parameters()
+        held = copy.deepcopy(params)
+        for state in held["states"].values():
+            state["decoupling"]["c"] = 1e-6
+        grid = np.arange(3.2e9, 3.9e9, 2e6)
+
+        def peak(values):
+            return grid[int(np.argmax([abs(lna.s21(values, "low", f)) for f in grid]))]
+
+        shift = peak(params) / peak(held) - 1
+        self.assertGreater(shift, 0.015)
+        self.assertLess(shift, 0.03)
+
+    def test_supply_pin_noise(self):
+        contributions = lna.noise_contributions(tt_parameters(), "low")
+        total = sum(contributions.values())
+        for name in ("supply lead", "decoupling", "coil ld"):
+            self.assertGreater(contributions[name], 0, name)
+        self.assertLess(contributions["supply lead"] + contributions["decoupling"], 0.01 * total)
+
+    def test_supply_rejection_ignores_the_decoupling(self):
+        # TANK is forced with its measured ripple, so VDD behind Ld has nothing to add
+        params = tt_parameters()
+        larger = copy.deepcopy(params)
+        for state in larger["states"].values():
+            state["decoupling"]["c"] *= 2
+        base = lna.supply_rejection(params)
+        changed = lna.supply_rejection(larger)
+        for frequency in base:
+            self.assertAlmostEqual(base[frequency], changed[frequency], places=3)
+
     def test_lowest_supply_rejection_is_reported(self):
         params = tt_parameters()
         figures = lna.supply_rejection(params)
@@ -229,11 +263,26 @@ class ParameterFileTest(unittest.TestCase):
         with self.assertRaisesRegex(parameters.ParameterError, "positive"):
             parameters.load(self.write(params))
 
+    def test_missing_decoupling_fails(self):
+        params = self.read()
+        del params["states"]["high"]["decoupling"]
+        with self.assertRaisesRegex(parameters.ParameterError, "decoupling"):
+            parameters.load(self.write(params))
+
+    def test_zero_supply_lead_fails(self):
+        params = self.read()
+        params["supply_lead"]["l"] = 0.0
+        with self.assertRaisesRegex(parameters.ParameterError, "supply_lead.l"):
+            parameters.load(self.write(params))
+
 
 class NetlistTest(unittest.TestCase):
-    def roles(self, name):
+    def roles(self, name, drop=None):
         with open(case(name)) as handle:
-            _, devices = netlist.flatten(handle.read(), "lna_core")
+            text = handle.read()
+        if drop:
+            text = "\n".join(line for line in text.splitlines() if drop not in line)
+        _, devices = netlist.flatten(text, "lna_core")
         return netlist.Roles(devices)
 
     def test_roles_of_a_hierarchical_core(self):
@@ -245,10 +294,28 @@ class NetlistTest(unittest.TestCase):
         self.assertEqual(sorted(d.name for d in roles.bank),
                          ["xbank_xcfix", "xbank_xcsw", "xbank_xmsw", "xbank_xroff"])
         self.assertEqual(roles.switch_gates(), ["xbank_gate"])
+        self.assertEqual(sorted(d.name for d in roles.decoupling),
+                         ["xcdecouple1", "xcdecouple2"])
+        self.assertEqual([d.name for d in roles.rail_feed], ["xrrail"])
         ground, coupling, bank = roles.wiring()
         self.assertAlmostEqual(ground["tank"], 20e-15, places=20)
         self.assertAlmostEqual(coupling["c1|tank"], 3e-15, places=20)
-        self.assertEqual([d.name for d in bank], ["cw3"])
+        self.assertAlmostEqual(ground["vdd"], 150e-15, places=20)
+        self.assertAlmostEqual(coupling["tank|vdd"], 0.4e-15, places=20)
+        self.assertEqual(sorted(d.name for d in bank), ["cw3", "cw6"])
+
+    def test_core_without_decoupling_fails(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "decoupling"):
+            self.roles("small_core.spice", drop="XCdecouple")
+
+    def test_decoupling_deck_holds_the_far_ends(self):
+        roles = self.roles("small_core.spice")
+        env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice"}
+        lines, _ = bench.passive_deck(roles, env, 3.5e9, "0")
+        lines = [line.lower() for line in lines]
+        self.assertIn("xdecoupling0 decoupling_a 0 cap_cmim w=63u l=63u", lines)
+        self.assertIn("xdecoupling1 0 decoupling_a cap_cmim w=63u l=63u", lines)
+        self.assertIn("xdecoupling2 decoupling_a 0 0 rsil w=2u l=17u", lines)
 
     def test_core_without_input_device_fails(self):
         with self.assertRaisesRegex(netlist.NetlistError, "q1"):

@@ -21,7 +21,13 @@ XRoff SWITCH VDD VSS rhigh w=0.5u l=75u
 Xstage IN EMIT TANK OUT BIAS CASC C1 VSS stage
 Xbank TANK BAND VDD VSS bank
 XRfeed FILT BIAS VSS rppd w=1u l=15u
+XRrail VDD VDDB VSS rsil w=2u l=17u
+XCdecouple1 VDD VSS cap_cmim w=63u l=63u
+XCdecouple2 VSS VDD cap_cmim w=63u l=63u
 Cw1 TANK VSS 20f
 Cw2 TANK C1 3f
 Cw3 XBANK_SWITCH VSS 5f
+Cw4 TANK VDD 0.4f
+Cw5 VDD VSS 150f
+Cw6 XBANK_SWITCH VDD 1f
 .ends lna_core

@@ -216,16 +216,25 @@ The design needs ngspice with the IHP SG13G2 kit under `PDK_ROOT`, KLayout with 
 PCells, Magic and netgen, Python 3 with NumPy, GNU make and `signoff`, the project's
 sign-off tool. `.ci/run` installs what a Debian machine lacks and runs the whole job.
 
+A fresh clone needs two commands, and neither needs anything built beforehand:
+
 ```
+make sim         # whole sign-off of the LNA on its drawn core; draws the core first
 make test        # unit tests: measurement code, model, checks and scripts
+```
+
+`make sim` runs every bench at every corner. Other targets run parts of the job:
+
+```
 make layout      # build/gds/lna_core.gds from the scripts in layout/
 make magic-drc   # Magic's drc(full) on the drawn core
 make rule-check  # own LU.b and wide-metal spacing scripts on the drawn core
-make sim         # signoff run signoff/lna.toml, every bench at every corner
 make model CORNER=ss_cold   # the model bench alone at one corner
 make plots       # datasheet curves in doc/plots (needs Debian's python3-matplotlib)
 signoff run signoff/lna_core.toml   # DRC, LVS, extraction and core_s21 of the drawn core
 ```
+
+`PDK_ROOT` defaults to /opt/pdk.
 
 Only a last line of SIGNOFF PASS from `signoff` is a sign-off. While rows stand in
 signoff/pending the verdict is SIGNOFF OPEN at best.
