@@ -23,9 +23,14 @@ DECOUPLING_CAP = kit.sizes(SCHEMATIC, "lna_core", DECOUPLING[0], "w", "l")
 # vertical Metal4 tracks between the left column and the bias blocks on the right, with widths
 # CASC and CGND run side by side. The Q2 base return flows up one and down the other, so the
 # pair encloses little area and adds little of the inductance that a capacitance extraction misses.
-TRACKS = [("VSS", 3.0), ("VDD", 1.5), ("BIAS", 1.5), ("QBASE", 1.5), ("MIRROR", 1.5), ("VDDB", 1.5),
+# The supplies come in from the rail filter on the left and VSS separates them from the bias
+# tracks. Half a femtofarad from either supply to BIAS takes about 2 dB off the supply rejection
+# at 10 MHz.
+TRACKS = [("VDD", 1.5), ("VDDB", 1.5), ("VSS", 3.0), ("BIAS", 1.5), ("QBASE", 1.5), ("MIRROR", 1.5),
           ("CASC", 3.0), ("CGND", 3.0)]
 TRACK_GAP = 1.5
+SUPPLIES = ("VDD", "VDDB")
+BIAS_NETS = ("BIAS", "QBASE", "MIRROR")
 
 
 def decoupling(layout):
@@ -56,6 +61,20 @@ def stub(cell, pin, x, metal):
         lower, upper = sorted((name, metal), key=kit.METALS.index)
         kit.via(cell, lower, upper, x1, y1, x2, y2)
     kit.box(cell, metal, min(x1, x), y1, max(x2, x), y2)
+
+
+def bias_crossing(cell, pin, span, right_x):
+    """Bring a right-hand supply pin over the bias tracks on TopMetal2 to its track at span."""
+    # On Metal5 this crossing put about 0.4 fF between the supply and each bias track. TopMetal2
+    # is the level farthest from Metal4, and the lifts sit in the gaps beside the tracks.
+    name, (x1, y1, x2, y2) = pin
+    lift = (right_x - 2.5, right_x - 0.5)
+    stub(cell, pin, lift[0], "Metal5")
+    kit.via(cell, "Metal5", "TopMetal2", lift[0], y1, lift[1], y2)
+    middle = sum(span) / 2
+    drop = (middle - 1.0, middle + 1.0)
+    kit.box(cell, "TopMetal2", drop[0], y1, lift[1], y2)
+    kit.via(cell, "Metal4", "TopMetal2", drop[0], y1, drop[1], y2)
 
 
 def draw(layout):
@@ -103,14 +122,18 @@ def draw(layout):
 
     # A right-hand pin on Metal2 or Metal3 runs out on its own metal, one on Metal4 over Metal5, so
     # nothing but the pin's own metal and one via level is drawn over the block's edge.
-    for block, nets in blocks:
-        for net in nets:
-            name, pin = kit.pin_box(block, net)
-            metal = name if name in ("Metal2", "Metal3") else "Metal5"
-            stub(cell, (name, pin), track[net][0], metal)
-            lower, upper = sorted((metal, "Metal4"), key=kit.METALS.index)
-            kit.via(cell, lower, upper, track[net][0], pin[1], track[net][1], pin[3])
-            reach[net] += [pin[1], pin[3]]
+    right_pins = [(net, kit.pin_box(block, net)) for block, nets in blocks for net in nets]
+    for net, (name, pin) in right_pins:
+        reach[net] += [pin[1], pin[3]]
+    bias_span = (min(min(reach[net]) for net in BIAS_NETS), max(max(reach[net]) for net in BIAS_NETS))
+    for net, (name, pin) in right_pins:
+        if net in SUPPLIES and pin[1] < bias_span[1] and pin[3] > bias_span[0]:
+            bias_crossing(cell, (name, pin), track[net], right_x)
+            continue
+        metal = name if name in ("Metal2", "Metal3") else "Metal5"
+        stub(cell, (name, pin), track[net][0], metal)
+        lower, upper = sorted((metal, "Metal4"), key=kit.METALS.index)
+        kit.via(cell, lower, upper, track[net][0], pin[1], track[net][1], pin[3])
 
     # VDD track from the rail filter up to the decoupling pin on TopMetal2
     name, supply_pin = kit.pin_box(supply, "VDD")
