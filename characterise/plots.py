@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -96,10 +97,16 @@ def simulate(run_dir, bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "2", "--out", str(shown(out))]
     print(" ".join(command), flush=True)
+
+    # A row that takes only tt, such as the S21 peak rows, misses when it is forced to
+    # another corner, and signoff sim then exits with 1. The curves do not judge rows, so
+    # that status passes. The folder is cleared first, so the readers fail on any run that
+    # left no data of its own.
+    shutil.rmtree(out, ignore_errors=True)
     with open(log, "w") as handle:
         status = subprocess.run(command, cwd=ROOT, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
-    if status != 0:
+    if status not in (0, 1):
         raise PlotError(f"signoff sim {bench} --corner {corner} exited with {status}, see {log}")
 
 

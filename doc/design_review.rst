@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 finding below has its failing case, the fix taken into the design and the run that covers
 it. Figures quoted in the failing cases are the reviewers' hand calculations and trial decks,
 not results of this project. A second review of the plan added cases C1 to C3, and a review
-of the first circuit added D1 to D6.
+of the first circuit added D1 to D6. A review of the drawn core added E1 to E6, and a review
+of the plan for band centring and the power-down mode added P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +193,79 @@ of the first circuit added D1 to D6.
      - The output series capacitor is 0.5 pF and the shunt coil 4 nH. S22 is -6.9 dB at tt
        and -5.7 dB at worst, still above the -10 dB stretch goal.
      - ``s22_stretch`` row (printed, gates nothing)
+   * - E1
+     - major
+     - Neither band state was centred. At tt on the extraction the S21 peaks sat at 3.23 GHz
+       (BAND low) and 3.36 GHz (BAND high), the switch moved the peak by 0.13 GHz where
+       0.2 GHz was needed, and the flatness was 1.008 dB, so the stretch row missed.
+     - Cfix 11.4 um, Csw 10.5 um with an 80 um switch (branch Q 11.6 at tt), each state
+       centred for equal loss at cap wcs and bcs. The peaks are at 3.506 and 3.716 GHz and
+       the flatness is 0.29 dB at tt on the extraction.
+     - own rows ``s21_peak_low`` and ``s21_peak_high`` (sparam bench, peak over 3.0 to
+       4.2 GHz), ``flatness_stretch``, ``s21`` at ss_cold and ff_hot
+   * - E2
+     - major
+     - S22 was -5.4 dB in band at tt. Cs and Lsh were series-resonant at 3.56 GHz and
+       presented about 166 ohm to a tank of about 280 ohm.
+     - Cs 0.36 pF and Lsh 2.2 nH, an L match at 3.6 GHz from the lighter-loaded tank. S22 is
+       -12.5 dB at tt on the extraction and about -6 dB at ff_hot, where cap bcs moves the
+       tank.
+     - ``s22_stretch`` row at every corner, ``k_factor``, ``b1``, ``k_factor_return`` and
+       ``b1_return`` rows, ``make inductance-sweep`` and ``make feedback-sweep``
+   * - E3
+     - major
+     - Supply rejection on the extraction was 30.56 dB at ff_hot, -40 C and 10 MHz, where
+       the schematic gave 38.3 dB, and the cause was not named.
+     - Scratch runs of the extracted netlist named six capacitances of 0.5 to 1 fF from VDD and
+       VDDB onto BIAS, MIRROR and QBASE, where the supply tracks ran beside and under the
+       bias tracks. The supplies now run beside the rail filter with VSS between them and the
+       bias tracks, and VDDB crosses on TopMetal2. The worst figure is 34.97 dB (ff_hot,
+       -40 C, 1 MHz).
+     - ``supply_rejection`` row on the extraction, per-tone figures in the design failure
+       notes
+   * - E4
+     - major
+     - A new user's ``make sim`` on a fresh clone failed, because the configuration reads
+       build/gds/lna_core.gds and sim did not build it.
+     - ``make sim`` depends on the layout, and the README's set-up is ``make sim`` and
+       ``make test``.
+     - both commands on a fresh clone, and ``.ci/run`` calls ``make test``
+   * - E5
+     - minor
+     - The supply-rejection measurement accepted a record cut one period after the tone
+       started.
+     - The psrr bench records from the tone's start, and a record shorter than one settling
+       and two measured periods fails with its length and what it needs.
+     - short tests of the cut record at 1 and 100 MHz
+   * - E6
+     - minor
+     - The pending text said that Magic's MIM.e flags the corners of every cmim PCell. On a
+       lone PCell it flags whole plate edges.
+     - The pending text says that a 0.25 um strip along each side of the plate is flagged.
+     - reading, and Magic's drc(full) on a lone 15.5 um cmim PCell
+   * - P1
+     - blocker
+     - With the cascode base held while Q1 is off, VCE1 settles at up to 1.76 V at ff, 2.4 V
+       and 100 C, and the BIAS edge at wake-up lifts it further.
+     - Part of the power-down mode, not built yet.
+     - listed in signoff/pending
+   * - P2
+     - major
+     - An npn emitter follower for CASC has no headroom.
+     - Part of the power-down mode, not built yet.
+     - listed in signoff/pending
+   * - P3
+     - major
+     - GATEP cannot be held in power-down, and the first wake-up after a ramp starts cold.
+     - Part of the power-down mode, not built yet.
+     - listed in signoff/pending
+   * - P4
+     - minor
+     - Resonating the output network at the band centres cannot meet the S22 budget.
+     - Covered with E2.
+     - ``s22_stretch`` row at every corner
+   * - P5
+     - minor
+     - Stopping only the reference turns the LNA off too slowly.
+     - Part of the power-down mode, not built yet.
+     - listed in signoff/pending

@@ -191,19 +191,33 @@ decks only. At that crossing and 100 C, S21 is now 19.07 dB, S11 -14.87 dB and K
 emitter return (signoff sim, crossing corner, schematic). The figures at -40 and 27 C did
 not move in the fifth digit.
 
-Supply rejection of the extracted core (open)
----------------------------------------------
+Supply rejection of the extracted core
+--------------------------------------
 
-On the extraction the supply rejection at ff_hot and -40 C is 30.56 dB, against 38.3 dB on
-the schematic (signoff run, psrr bench). The row is met, with 0.6 dB to spare. The loss grows
-above 10 MHz (33.2, 35.3, 30.6, 30.8 and 33.3 dB at 1, 3, 10, 30 and 100 MHz), which points
-at coupling from the supply wiring. The largest supply coupling to a signal net in the
-extraction was 152 fF from VDDB to the drain of the base bias's output PMOS, under its
-cascode. A re-routed mirror cut it to 51 fF (about 38 fF of it is the device's own drain to
-its well) and moved the worst tone by 0.03 dB, so that path is not the cause, and the
-re-route was not kept. The remaining candidates are the tracks beside VDDB in the top cell
-(BIAS, QBASE and MIRROR see about 0.5 to 1 fF each) and the CASC route. The cause is not
-found yet.
+On the extraction the supply rejection at ff_hot and -40 C was 30.56 dB, against 38.3 dB on
+the schematic (signoff run, psrr bench), so the row was met with 0.6 dB to spare. The loss
+grew above 10 MHz (33.2, 35.3, 30.6, 30.8 and 33.3 dB at 1, 3, 10, 30 and 100 MHz), which
+pointed at coupling from the supply wiring. A first guess, 152 fF from VDDB to the drain of
+the base bias's output PMOS, was cut to 51 fF by a re-routed mirror and moved the worst tone
+by 0.03 dB, so that re-route was not kept.
+
+We then ran scratch copies of the extracted netlist on the 10 MHz tone alone at ff_hot and
+-40 C, each with some capacitances taken out. Without every coupling capacitance the figure
+was 53.8 dB, and without the capacitances to the supplies 39.9 dB. Six small ones decide it.
+VDD ran beside BIAS (0.47 fF) and VDDB beside MIRROR (0.98 fF), and the VDDB feed from the
+rail filter crossed under BIAS, QBASE and MIRROR on Metal3 (0.50, 0.69 fF and part of the
+MIRROR figure). Without these six the extraction gave 39.2 dB, and with only these six
+kept it gave 30.9 dB. The large pairs, such as GATEP to VDDB (3.06 pF), each moved the
+figure by less than 0.2 dB. So little capacitance matters because the input device's
+current follows its base voltage over VT.
+
+The tracks now run VDD, VDDB and VSS beside the rail filter, then the bias nets, and the
+base bias's VDDB pin crosses the bias tracks on TopMetal2. A crossing on Metal5 still left
+about 0.4 fF on each bias track. The six pairs are now 0.21 fF at most, and at ff_hot and
+-40 C the tones give 34.97, 44.27, 39.38, 40.17 and 53.75 dB (signoff sim, psrr bench, on the
+extraction). The lowest tone is now 1 MHz, where scratch runs place most of the remaining
+3.4 dB gap to the schematic inside the base bias (GATEP's 40 fF to VSS and couplings among
+its own nodes), which we left as it is.
 
 Model transistor fit at ff_hot
 ------------------------------

@@ -284,8 +284,19 @@ class CollectTest(Folder):
 
 
 class SimulateTest(Folder):
+    def test_missed_row_passes_and_old_data_is_cleared(self):
+        # exit status 1 is a missed row, such as a tt-only row forced to another corner
+        stale = self.folder / "sparam_ff_hot"
+        stale.mkdir()
+        (stale / "sp_low.txt").write_text("left by an earlier run\n")
+        missed = subprocess.CompletedProcess(args=[], returncode=1)
+        with mock.patch.object(plots.subprocess, "run", return_value=missed):
+            with contextlib.redirect_stdout(io.StringIO()):
+                plots.simulate(self.folder, "sparam", "ff_hot")
+        self.assertFalse(stale.exists())
+
     def test_failed_simulation_raises(self):
-        failed = subprocess.CompletedProcess(args=[], returncode=1)
+        failed = subprocess.CompletedProcess(args=[], returncode=2)
         with mock.patch.object(plots.subprocess, "run", return_value=failed) as run:
             with self.assertRaises(plots.PlotError), contextlib.redirect_stdout(io.StringIO()):
                 plots.simulate(self.folder, "noise", "ss_cold")

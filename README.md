@@ -27,7 +27,7 @@ on Magic's capacitance extraction. The coils stay outside the core as lumped mod
                  |                                  ||Cs      |
                  +---RF 6.5 kohm (rppd)--------------+ OUT -- RFOUT
                                                      |
-                                                    Lsh 4.0n
+                                                    Lsh 2.2n
  VDD -- rail_filter (rsil + MOS gate) --> VDDB: base_bias, cascode_bias
 ```
 
@@ -47,64 +47,73 @@ neither of which a capacitance extraction can see.
 
 ## Results
 
-The extracted figures are from `signoff run signoff/lna.toml --release` of commit ec8e443,
-on Magic's extraction of the drawn core; the model figures come from the model bench of the
-same run. The extracted rows equal those of the earlier whole run of commit 6f5c990 to the
-printed digits. The schematic figures are from `signoff sim signoff/lna.toml BENCHES
---schematic` of commit 6f5c990, whose netlists are those of ec8e443. Each row holds at tt, ss_cold and
+The extracted figures are from `signoff run signoff/lna.toml --release` of commit 27394df,
+on Magic's extraction of the drawn core, and the model figures come from the model bench of
+the same run. The schematic figures are from `signoff sim signoff/lna.toml sparam stability
+noise psrr tran bias model --schematic` of the same commit. Each row holds at tt, ss_cold and
 ff_hot, at -40, 27 and 100 C where the row asks for temperatures. The worst column names the
 corner of the extracted figure.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| function_tt, transient gain | at least 13 dB | 18.78 dB | 18.27 dB | | tran |
-| function | at least 13 dB | 18.78 dB | 18.27 dB | 16.60 dB (ss_cold) | tran |
-| s21 | at least 13 dB | 18.35 dB | 17.79 dB | 15.55 dB (ss_cold, 100 C) | sparam |
-| s11 | at most -8 dB | -16.49 dB | -19.72 dB | -15.58 dB (ff_hot, -40 C) | sparam |
-| k_factor | at least 1 | 2.81 | 3.07 | 2.15 (ff_hot, -40 C) | sparam |
-| b1 | at least 0 | 0.324 | 0.274 | 0.242 (ff_hot, -40 C) | sparam |
-| noise_figure, -40 to 70 C | at most 3 dB | 1.55 dB | 1.66 dB | 2.21 dB (ss_cold, 70 C) | noise |
-| noise_figure_hot, 100 C | at most 3.5 dB | | | 2.39 dB (ss_cold) | noise |
-| supply_rejection | at least 30 dB | 40.7 dB | 35.7 dB | 30.6 dB (ff_hot, -40 C, 10 MHz) | psrr |
+| function_tt, transient gain | at least 13 dB | 19.13 dB | 18.83 dB | | tran |
+| function | at least 13 dB | 19.13 dB | 18.83 dB | 17.48 dB (ss_cold) | tran |
+| s21 | at least 13 dB | 18.60 dB | 18.58 dB | 16.08 dB (ss_cold, 100 C) | sparam |
+| s11 | at most -8 dB | -13.76 dB | -16.14 dB | -12.23 dB (ff_hot, -40 C) | sparam |
+| k_factor | at least 1 | 3.82 | 4.23 | 2.96 (ff_hot, -40 C) | sparam |
+| b1 | at least 0 | 0.380 | 0.324 | 0.263 (ff_hot, -40 C) | sparam |
+| noise_figure, -40 to 70 C | at most 3 dB | 1.55 dB | 1.65 dB | 2.20 dB (ss_cold, 70 C) | noise |
+| noise_figure_hot, 100 C | at most 3.5 dB | | | 2.38 dB (ss_cold) | noise |
+| supply_rejection | at least 30 dB | 40.7 dB | 37.2 dB | 35.0 dB (ff_hot, -40 C, 1 MHz) | psrr |
 | vce_max | at most 1.4 V | 1.225 V | 1.226 V | 1.330 V (ff_hot, -40 C) | bias |
 | vce_min, 2.0 V, -40 C | at least 0.5 V | | | 0.736 V (ss_cold) | bias |
 | startup, Ic1 20 us after the ramp | at least 2.5 mA | 5.09 mA | 5.09 mA | 3.59 mA (ss_cold) | bias |
 | supply_power | at most 25 mW | 12.69 mW | 12.69 mW | | bias |
-| s21_mismatch, 20 samples | at least 13 dB | 18.05 dB | 17.25 dB | | sparam |
-| s11_mismatch, 20 samples | at most -8 dB | -15.90 dB | -17.51 dB | | sparam |
-| iip3_3p5, model, 3.5 GHz | at least -10 dBm | | -5.81 dBm | -7.97 dBm (ss_cold) | model |
-| iip3_3p7, model, 3.7 GHz | at least -10 dBm | | -5.14 dBm | -7.35 dBm (ss_cold) | model |
-| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.02 dB | 0.09 dB (ss_cold) | model |
-| model_gain_3p7 | at most 0.5 dB | | 0.02 dB | 0.15 dB (ss_cold) | model |
-| noise_figure_stretch | at most 2 dB | 1.55 dB | 1.66 dB | | noise |
-| flatness_stretch | at most 1 dB | 0.88 dB | 1.01 dB (missed) | | sparam |
+| s21_mismatch, 20 samples | at least 13 dB | 18.28 dB | 17.95 dB | | sparam |
+| s11_mismatch, 20 samples | at most -8 dB | -13.37 dB | -14.62 dB | | sparam |
+| iip3_3p5, model, 3.5 GHz | at least -10 dBm | | -6.41 dBm | -8.20 dBm (ss_cold) | model |
+| iip3_3p7, model, 3.7 GHz | at least -10 dBm | | -5.76 dBm | -7.58 dBm (ss_cold) | model |
+| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.03 dB | 0.28 dB (ss_cold) | model |
+| model_gain_3p7 | at most 0.5 dB | | 0.03 dB | 0.28 dB (ss_cold) | model |
+| noise_figure_stretch | at most 2 dB | 1.55 dB | 1.65 dB | | noise |
+| flatness_stretch | at most 1 dB | 0.67 dB | 0.29 dB | | sparam |
+| pd_current, wake_up, function_wake | | | | not built | wake, tran |
 
 The project adds rows of its own. They run in the same configuration.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Bench |
 |---|---|---|---|---|
-| k_factor_return, Q1 emitter return 0 and 0.1 nH | at least 1 | 1.55 | 1.73 (ff_hot, -40 C, no return) | stability |
-| b1_return | at least 0 | 0.278 | 0.242 (ff_hot, -40 C) | stability |
+| s21_peak_low, BAND low, tt | 3.4 to 3.6 GHz | 3.563 GHz | 3.506 GHz | sparam |
+| s21_peak_high, BAND high, tt | 3.6 to 3.8 GHz | 3.785 GHz | 3.716 GHz | sparam |
+| k_factor_return, Q1 emitter return 0 and 0.1 nH | at least 1 | 2.19 | 2.47 (ff_hot, -40 C, no return) | stability |
+| b1_return | at least 0 | 0.292 | 0.263 (ff_hot, -40 C) | stability |
 | vce_max_slow_hot, ss at 2.4 V and 100 C | at most 1.4 V | 1.320 V | 1.320 V | bias |
 | vce_peak, both ramps, ss and ff at 2.4 V | at most 1.6 V | 2.22 V | 2.28 V (ff_hot, -40 C), open | bias |
 | startup_mismatch, 20 samples | at least 2.5 mA | 4.67 mA | 4.33 mA | bias |
-| vce_max_mismatch, 2.4 V and 100 C | at most 1.4 V | 1.315 V | 1.317 V | bias |
-| vce_min_mismatch, 2.0 V and -40 C | at least 0.5 V | 0.705 V | 0.668 V | bias |
-| supply_rejection_mismatch, 20 samples | at least 30 dB | 40.2 dB | 35.4 dB | psrr |
-| s22_stretch (printed only) | at most -10 dB | -5.75 dB | -5.42 dB (ss_cold, -40 C) | sparam |
+| vce_max_mismatch, 2.4 V and 100 C | at most 1.4 V | 1.315 V | 1.318 V | bias |
+| vce_min_mismatch, 2.0 V and -40 C | at least 0.5 V | 0.705 V | 0.667 V | bias |
+| supply_rejection_mismatch, 20 samples | at least 30 dB | 40.2 dB | 36.6 dB | psrr |
+| s22_stretch (printed only) | at most -10 dB | -4.48 dB | -5.73 dB (ff_hot, -40 C); -12.55 dB at tt | sparam |
 
-S12 is -43.2 dB or lower in both bands at every corner. The S22 stretch goal is not met. The
-supply rejection has 0.6 dB of margin on the extraction at ff_hot and -40 C, where the
-schematic gives 38.3 dB: the drawn wiring couples the bias rail into the mirror and the Q1
-base above 10 MHz.
+The tank and the output match are centred on the extraction, whose wiring lowers both
+peaks by about 60 MHz against the schematic. At tt S22 is -12.5 dB in both bands. At the
+cap corners the tank moves by about 5 %, so S22 reaches -8.1 dB at ss_cold and -5.7 dB at
+ff_hot, and the S22 stretch goal is met at tt only. S12 is -38.3 dB or lower in both bands
+at every corner. The supply rejection has 5.0 dB of margin on the extraction since the
+supply tracks were moved away from the bias tracks (design failure notes, supply rejection
+of the extracted core).
+
+In release mode signoff fails a row that gives no figure, and the three power-down rows
+have no bench yet, so the verdict of the release run is SIGNOFF FAIL. Each of them stands
+in signoff/pending.
 
 `vce_peak` is open. Q1, Q2 and the cascode-bias diode stay at 1.50 V or less over both
 supply ramps, but the delta-VBE core and the cascode-gate copy of the base bias sit at the
 rail at near-zero current until the reference starts, about 2.2 V in the fast ramp at
 2.4 V. The design failure notes and the four attempt records, which the row names as out of
-reach, give the fixes tried and why each was taken back. The release verdict of
-signoff/lna.toml is therefore SIGNOFF OPEN with this row alone open; signoff/lna_core.toml
-gives SIGNOFF PASS.
+reach, give the fixes tried and why each was taken back. The plain run of CI gives
+SIGNOFF OPEN for signoff/lna.toml, with this row and the power-down rows open, and
+signoff/lna_core.toml gives SIGNOFF PASS.
 
 The tran bench runs two copies of the LNA. The low-band copy leaves BAND open, and its gain
 shows that the weak pull-down selects the low band. The high-band copy drives BAND to the
@@ -116,8 +125,10 @@ model/ is a small-signal model of the whole LNA in Python. It writes the nodal e
 the cascode at one frequency and solves them: Q1 and Q2 as hybrid-pi transistors (gm, Cpi,
 Cmu, rb, rE, beta, with the collector and substrate parts), the input network (Lb, Cin,
 Cex), the emitter coil and its return, the feedback resistor as a pi section, the tank (Ld
-and the bank in its band state) and the output match (Cs, Lsh). From that one network it
-gives
+and the bank in its band state) and the output match (Cs, Lsh). Ld ends at the VDD pin,
+which the core's decoupling and rail filter and the bench's supply lead (0.5 ohm, 1 nH)
+hold. At 3.5 GHz that node is about 0.4 - j2 ohm, enough to move the tank by 2 %. From
+that one network it gives
 
 * the gain, S21 = 2 Vout/Vs into 50 ohm;
 * the noise figure, from every noise current at the output (the source at 290 K, the coil
@@ -139,8 +150,9 @@ voltages: their operating point gives gm, gpi, go, rb and the currents, the mode
 rE, the collector resistance and tF, and an AC run at the band centre gives Cpi, Cmu and Ccs
 by fitting the hybrid-pi's Im Y11, Im Y12 and Im Y22. It stops when the devices' currents
 differ from the coil currents by more than 2 %. Each passive of the signal path (Cin, Cex,
-Cs, Rfb, the Q2 base stopper, the bias feed) and the tank bank with its extracted wiring are
-simulated alone at the band centre, in each band state. A current injected at 1 MHz into
+Cs, Rfb, the Q2 base stopper, the bias feed), the tank bank with its extracted wiring and
+the VDD decoupling with the rail filter's series resistor are simulated alone at the band
+centre, in each band state. A current injected at 1 MHz into
 BIAS, brought out as a port in a copy of the netlist, gives the bias network's admittance
 once the model's own branches are taken away. An AC run with the supply as the source gives
 the ripple at BIAS, CASC and TANK, and a transistor S21 at 3.5 GHz (BAND low) and 3.7 GHz

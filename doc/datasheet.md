@@ -24,7 +24,7 @@ Q = 10 at 3.6 GHz and stay outside the drawn core.
                  |                                  ||Cs      |
                  +---RF 6.5 kohm (rppd)--------------+ OUT -- RFOUT
                                                      |
-                                                    Lsh 4.0n
+                                                    Lsh 2.2n
  VDD -- rail_filter (rsil + MOS gate) --> VDDB: base_bias, cascode_bias
 ```
 
@@ -57,7 +57,7 @@ the ground-return estimates of lna/lna.spice.
 | Ambient temperature | -40 to 100 C |
 | Source and load | 50 ohm |
 | BAND | static, driven through 1 kohm in the testbenches, or left open |
-| Coils | Lb 2.85 nH, Le 0.2 nH, Ld 2.0 nH, Lsh 4.0 nH, Q = 10 at 3.6 GHz, with the self-resonance stated in lna/lna.spice |
+| Coils | Lb 2.85 nH, Le 0.2 nH, Ld 2.0 nH, Lsh 2.2 nH, Q = 10 at 3.6 GHz, with the self-resonance stated in lna/lna.spice |
 | Ground returns | Q1 emitter return 0 to 0.1 nH (0.05 nH in the testbenches, both ends in the stability bench), Q2 base-decoupling return 0.1 nH |
 
 The sign-off corners are tt (2.2 V, 27 C), ss_cold (slow MOS and HBTs, worst-case resistors
