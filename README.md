@@ -63,7 +63,7 @@ corner of the extracted figure.
 | k_factor | at least 1 | 3.82 | 4.23 | 2.96 (ff_hot, -40 C) | sparam |
 | b1 | at least 0 | 0.380 | 0.324 | 0.263 (ff_hot, -40 C) | sparam |
 | noise_figure, -40 to 70 C | at most 3 dB | 1.55 dB | 1.65 dB | 2.20 dB (ss_cold, 70 C) | noise |
-| noise_figure_hot, 100 C | at most 3.5 dB | | | 2.38 dB (ss_cold) | noise |
+| noise_figure_hot, 100 C | at most 3.5 dB | | 2.04 dB | 2.38 dB (ss_cold) | noise |
 | supply_rejection | at least 30 dB | 40.7 dB | 37.2 dB | 35.0 dB (ff_hot, -40 C, 1 MHz) | psrr |
 | vce_max | at most 1.4 V | 1.225 V | 1.226 V | 1.330 V (ff_hot, -40 C) | bias |
 | vce_min, 2.0 V, -40 C | at least 0.5 V | | | 0.736 V (ss_cold) | bias |
@@ -73,7 +73,7 @@ corner of the extracted figure.
 | s11_mismatch, 20 samples | at most -8 dB | -13.37 dB | -14.62 dB | | sparam |
 | iip3_3p5, model, 3.5 GHz | at least -10 dBm | | -6.41 dBm | -8.20 dBm (ss_cold) | model |
 | iip3_3p7, model, 3.7 GHz | at least -10 dBm | | -5.76 dBm | -7.58 dBm (ss_cold) | model |
-| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.03 dB | 0.28 dB (ss_cold) | model |
+| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.03 dB | 0.29 dB (ss_cold) | model |
 | model_gain_3p7 | at most 0.5 dB | | 0.03 dB | 0.28 dB (ss_cold) | model |
 | noise_figure_stretch | at most 2 dB | 1.55 dB | 1.65 dB | | noise |
 | flatness_stretch | at most 1 dB | 0.67 dB | 0.29 dB | | sparam |
@@ -102,6 +102,11 @@ ff_hot, and the S22 stretch goal is met at tt only. S12 is -38.3 dB or lower in 
 at every corner. The supply rejection has 5.0 dB of margin on the extraction since the
 supply tracks were moved away from the bias tracks (design failure notes, supply rejection
 of the extracted core).
+
+![S21, S11 and S22 of both band states at tt, ss_cold and ff_hot](doc/plots/lna_sparam.png)
+
+The curves are from `make plots` on the extracted core of commit 27394df; the datasheet
+adds the noise figure and the supply rejection.
 
 In release mode signoff fails a row that gives no figure, and the three power-down rows
 have no bench yet, so the verdict of the release run is SIGNOFF FAIL. Each of them stands
@@ -165,15 +170,17 @@ The model bench of the release run (extracted core) gives:
 
 | Corner | Gain, model / transistor S21, 3.5 GHz | 3.7 GHz | IIP3, model, 3.5 / 3.7 GHz | NF, model, 3.5 / 3.7 GHz | Supply rejection, model |
 |---|---|---|---|---|---|
-| tt | 18.36 / 18.37 dB | 18.33 / 18.30 dB | -5.81 / -5.14 dBm | 1.46 / 1.51 dB | 38.0 dB |
-| ss_cold | 16.77 / 16.68 dB | 16.78 / 16.63 dB | -7.97 / -7.35 dBm | 1.25 / 1.30 dB | 36.1 dB |
-| ff_hot | 20.00 / 19.94 dB | 19.96 / 19.90 dB | -3.38 / -2.61 dBm | 1.65 / 1.69 dB | 37.9 dB |
+| tt | 18.90 / 18.87 dB | 19.25 / 19.22 dB | -6.41 / -5.76 dBm | 1.45 / 1.50 dB | 38.6 dB |
+| ss_cold | 17.81 / 17.52 dB | 18.26 / 17.98 dB | -8.20 / -7.58 dBm | 1.24 / 1.30 dB | 36.1 dB |
+| ff_hot | 18.83 / 18.99 dB | 19.27 / 19.41 dB | -4.44 / -3.73 dBm | 1.65 / 1.68 dB | 40.1 dB |
 
-Against the transistors the model's noise figure reads 0.07 to 0.19 dB low at the band
-centres and its supply rejection 0.7 to 2.3 dB high (psrr bench 35.7, 35.4 and 35.6 dB at
-tt, ss_cold and ff_hot). The transistor two-tone run (`make iip3`, extracted core, 1 MHz
-spacing) gives -5.88 / -5.00 dBm at tt, -7.73 / -7.07 dBm at ss_cold and -3.94 / -2.40 dBm
-at ff_hot, within 0.6 dB of the model, which is the lower of the two at ss_cold. One bench
+Against the transistors (noise and psrr benches of `make plots` on the extracted core of
+commit 27394df, each corner at its own temperature) the model's noise figure reads 0.07 to
+0.19 dB low at the band centres and its supply rejection 0.4 to 2.0 dB high (psrr bench
+37.2, 35.7 and 38.1 dB at tt, ss_cold and ff_hot). The transistor two-tone run (`make
+iip3`, 1 MHz spacing) was last run on the extracted core of commit ec8e443, before the tank
+and output match were resized, and gave -5.88 / -5.00 dBm at tt, -7.73 / -7.07 dBm at
+ss_cold and -3.94 / -2.40 dBm at ff_hot, within 0.6 dB of the model bench of that core. One bench
 run takes about 80 s of CPU at each corner. The datasheet has the comparison in full.
 
 Two planted circuit faults in signoff/lna.toml check that the rows can fail. In
@@ -185,18 +192,18 @@ release run. The planted layout fault of signoff/lna_core.toml is caught by LVS.
 
 ## The drawn core
 
-`signoff run signoff/lna_core.toml --release` of commit ec8e443 judges the same layout on its
-own: the kit's KLayout DRC with the recommended rules, the netgen LVS match, the extraction,
-and the locked row core_s21, the extracted core with the lumped coils of lna.spice. It gives
-SIGNOFF PASS, with
-core_s21 at 15.55 dB at worst (ss_cold, 100 C). A planted layout fault (the cascode-base
+`signoff run signoff/lna_core.toml --release` judges the same layout on its own: the kit's
+KLayout DRC with the recommended rules, the netgen LVS match, the extraction, and the
+locked row core_s21, the extracted core with the lumped coils of lna.spice. Run on the
+layout of commit 27394df (whose drawing the later commits leave unchanged) it gives SIGNOFF
+PASS, with core_s21 at 16.08 dB at worst (ss_cold, 100 C). A planted layout fault (the cascode-base
 decoupling strapped to VSS instead of CGND, tests/faults) is caught by LVS.
 
 | Figure | Value |
 |---|---|
 | Core area, signoff's LVS figure | 335,465 um2 (about 516 by 650 um) |
-| MIM area | 37,155 um2, 21 % of the kit's MIM.gR of 174,800 um2 for a whole chip |
-| Extracted wiring capacitance | 16.5 pF |
+| MIM area, KLayout's merged area of the MIM layer | 37,011 um2, 21 % of the kit's MIM.gR of 174,800 um2 for a whole chip |
+| Extracted wiring capacitance, signoff's extraction figure | 16.5 pF |
 
 Bias decoupling is hv NMOS gate capacitance: the two-pole filter of the cascode base
 (95,400 um2 of gate) and the rail filter. MIM stays on the RF nodes, the supply decoupling
@@ -260,13 +267,13 @@ the extracted core.
 | Target | What it runs | Result |
 |---|---|---|
 | `make npn-sweep` | gm/Ic, beta and fT of one npn13G2 Nx=5 unit against Ic, and the fit of the cascode noise equation and of Le from omega_T | Q1 at 5 mA: gm 137.9 mS, beta 777, fT 178 GHz (42.0 GHz with a 0.4 pF Cex), Rb + rE 7.28 ohm, cascode-equation NF 0.70 dB. Not rerun since Cex went to 0.5 pF |
-| `make iip3` | two -30 dBm tones 1 MHz apart at 3.5 and 3.7 GHz after a power-up transient, extracted core at tt, ss_cold and ff_hot, through signoff sim | tt -5.88 / -5.00 dBm, ss_cold -7.73 / -7.07 dBm, ff_hot -3.94 / -2.40 dBm (3.5 / 3.7 GHz); 72 to 74 min of CPU a case |
-| `make inductance-sweep` | K and B1 against the Q1 emitter return alone, 0 to 0.5 nH, ff_hot at -40 C | K 1.64 at no return, 2.42 at 0.1 nH, B1 0.24 or more |
-| `make feedback-sweep` | K and mu from 0.1 to 6 GHz against the OUT-to-IN resistor, 1.12 to 8 kohm, tt | K passes 1 near 2.56 kohm (low) and 2.67 kohm (high), the design uses 6.5 kohm (K 2.81) |
+| `make iip3` | two -30 dBm tones 1 MHz apart at 3.5 and 3.7 GHz after a power-up transient, extracted core at tt, ss_cold and ff_hot, through signoff sim | tt -5.88 / -5.00 dBm, ss_cold -7.73 / -7.07 dBm, ff_hot -3.94 / -2.40 dBm (3.5 / 3.7 GHz), run on the core of commit ec8e443 before the tank and output match were resized; the input network is unchanged since and the target was not rerun; 72 to 74 min of CPU a case |
+| `make inductance-sweep` | K and B1 against the Q1 emitter return alone, 0 to 0.5 nH, ff_hot at -40 C | K 2.19 at no return, 3.06 at 0.1 nH (both BAND high, the lower state), B1 0.29 or more |
+| `make feedback-sweep` | K and mu from 0.1 to 6 GHz against the OUT-to-IN resistor, 1.12 to 8 kohm, tt | K passes 1 near 1.73 kohm (low) and 1.84 kohm (high), the design uses 6.5 kohm (K 3.82, BAND high) |
 | `make blocks` | block decks of both biases at tt: power-up, supply tones and the AC loop gain of each local loop | Ic1 5.15 mA, base-bias path 41.4 to 56.3 dB from 1 to 100 MHz, reference loop -9.3 dB, Qr loop 101 degrees of margin, cascode-bias loop 108 degrees, supply to CASC 0.026 at 1 MHz |
-| `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); lowest VCE at slow, hot, 2.0 V is 0.564 V; the sparam and stability operating point at slow transistors with fast passives and 100 C converges since those decks take the default reltol |
+| `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); lowest VCE at slow, hot, 2.0 V is 0.564 V; the sparam and stability operating point at slow transistors with fast passives and 100 C converges since those decks take the default reltol; run on commit ea0868d, before the tank and output match were resized, and not rerun since |
 | `make layout-plot` | picture of the drawn core | doc/plots/lna_core_layout.png |
-| `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png; S21 peaks below each band (3.23 and 3.36 GHz at tt) on a broad curve |
+| `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png, run on commit 27394df's core in 28 min of wall time; S21 peaks 3.506 and 3.716 GHz at tt, 3.356 and 3.558 GHz at ss_cold, 3.674 and 3.892 GHz at ff_hot |
 
 ## Documents
 

@@ -67,107 +67,127 @@ on temperature also run at -40, 27 and 100 C at each corner.
 ## Performance
 
 Every figure names its source. "Extracted" is `signoff run signoff/lna.toml --release` of
-commit ec8e443: every testbench on Magic's capacitance extraction of the drawn core, with the
+commit 27394df: every testbench on Magic's capacitance extraction of the drawn core, with the
 lumped coils of lna/lna.spice. "Model" is the model bench of the same run (python3 -m
 model.bench), whose parameters come from that extracted netlist at the same corner.
-"Schematic" is `signoff sim signoff/lna.toml --schematic` of commit 6f5c990, which has the
-same circuit. Each row holds at tt, ss_cold and ff_hot, and at -40, 27 and 100 C where the
-row names temperatures. The worst column gives the corner of the worst figure.
+"Schematic" is `signoff sim signoff/lna.toml sparam stability noise psrr tran bias model
+--schematic` of the same commit. Each row holds at tt, ss_cold and ff_hot, and at -40, 27 and
+100 C where the row names temperatures. The worst column gives the corner of the worst
+figure; an empty cell was not read out of the run.
 
 | Parameter | Limit | Typical (tt) | Worst | Source |
 |---|---|---|---|---|
-| S21, across the selected band, both states | at least 13 dB | 17.79 dB | 15.55 dB (ss_cold, 100 C) | extracted |
-| S11, across the selected band | at most -8 dB | -19.72 dB | -15.58 dB (ff_hot, -40 C) | extracted |
-| Noise figure, -40 to 70 C | at most 3.0 dB | 1.66 dB | 2.21 dB (ss_cold, 70 C) | extracted |
-| Noise figure at 100 C | at most 3.5 dB | 2.04 dB | 2.39 dB (ss_cold) | extracted |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.07 | 2.15 (ff_hot, -40 C) | extracted |
-| B1, 0.1 to 20 GHz | above 0 | 0.274 | 0.242 (ff_hot, -40 C) | extracted |
-| K with the Q1 emitter return at 0 and 0.1 nH | above 1 | | 1.73 (ff_hot, -40 C, no return) | extracted |
-| Supply rejection, (dV/V)/(dIc/Ic), 1 to 100 MHz | at least 30 dB | 35.73 dB | 30.56 dB (ff_hot, -40 C) | extracted |
-| IIP3 at 3.5 GHz (BAND low), two -30 dBm tones 1 MHz apart | at least -10 dBm | -5.81 dBm | -7.97 dBm (ss_cold) | model |
-| IIP3 at 3.7 GHz (BAND high) | at least -10 dBm | -5.14 dBm | -7.35 dBm (ss_cold) | model |
-| Model gain against transistor S21, 3.5 GHz | at most 0.5 dB | 0.02 dB | 0.09 dB (ss_cold) | model and extracted |
-| Model gain against transistor S21, 3.7 GHz | at most 0.5 dB | 0.02 dB | 0.15 dB (ss_cold) | model and extracted |
+| S21, across the selected band, both states | at least 13 dB | 18.58 dB | 16.08 dB (ss_cold, 100 C) | extracted |
+| S11, across the selected band | at most -8 dB | -16.14 dB | -12.23 dB (ff_hot, -40 C) | extracted |
+| Noise figure, -40 to 70 C | at most 3.0 dB | 1.65 dB | 2.20 dB (ss_cold, 70 C) | extracted |
+| Noise figure at 100 C | at most 3.5 dB | 2.04 dB | 2.38 dB (ss_cold) | extracted |
+| Rollett K, 0.1 to 20 GHz | above 1 | 4.23 | 2.96 (ff_hot, -40 C) | extracted |
+| B1, 0.1 to 20 GHz | above 0 | 0.324 | 0.263 (ff_hot, -40 C) | extracted |
+| Supply rejection, (dV/V)/(dIc/Ic), 1 to 100 MHz | at least 30 dB | 37.19 dB | 34.97 dB (ff_hot, -40 C, 1 MHz) | extracted |
+| IIP3 at 3.5 GHz (BAND low), two -30 dBm tones 1 MHz apart | at least -10 dBm | -6.41 dBm | -8.20 dBm (ss_cold) | model |
+| IIP3 at 3.7 GHz (BAND high) | at least -10 dBm | -5.76 dBm | -7.58 dBm (ss_cold) | model |
+| Model gain against transistor S21, 3.5 GHz | at most 0.5 dB | 0.03 dB | 0.29 dB (ss_cold) | model and extracted |
+| Model gain against transistor S21, 3.7 GHz | at most 0.5 dB | 0.03 dB | 0.28 dB (ss_cold) | model and extracted |
 | Supply power | at most 25 mW at tt | 12.69 mW | | extracted |
-| Transient gain, power-up then a tone at each band centre | at least 13 dB | 18.27 dB | 16.60 dB (ss_cold) | extracted |
+| Transient gain, power-up then a tone at each band centre | at least 13 dB | 18.83 dB | 17.48 dB (ss_cold) | extracted |
 | DC collector-emitter voltage, every HBT, 2.4 V | at most 1.4 V | | 1.330 V (ff_hot, -40 C) | extracted |
 | DC collector-emitter voltage, every HBT, 2.0 V and -40 C | at least 0.5 V | | 0.736 V (ss_cold) | extracted |
 | Q1 collector current 20 us after a 10 us ramp | at least 2.5 mA | 5.09 mA | 3.59 mA (ss_cold) | extracted |
-| S21 over 20 mismatch samples, tt | at least 13 dB | | 17.25 dB | extracted |
-| S11 over 20 mismatch samples, tt | at most -8 dB | | -17.51 dB | extracted |
-| Noise figure, stretch goal | at most 2.0 dB at tt | 1.66 dB | | extracted |
-| Gain flatness in each band, stretch goal | at most 1 dB at tt | 1.01 dB (missed) | | extracted |
+| S21 over 20 mismatch samples, tt | at least 13 dB | | 17.95 dB | extracted |
+| S11 over 20 mismatch samples, tt | at most -8 dB | | -14.62 dB | extracted |
+| Noise figure, stretch goal | at most 2.0 dB at tt | 1.65 dB | | extracted |
+| Gain flatness in each band, stretch goal | at most 1 dB at tt | 0.29 dB | | extracted |
+| Power-down current, wake-up time, gain 2 us after wake-up | 10 uA, 2 us, 13 dB | not built | | |
 
 The project adds rows of its own in the same run:
 
 | Parameter | Limit | Worst | Source |
 |---|---|---|---|
+| S21 peak, BAND low, tt | 3.4 to 3.6 GHz | 3.506 GHz | extracted |
+| S21 peak, BAND high, tt | 3.6 to 3.8 GHz | 3.716 GHz | extracted |
+| K with the Q1 emitter return at 0 and 0.1 nH | above 1 | 2.47 (ff_hot, -40 C, no return) | extracted |
+| B1 with the Q1 emitter return at 0 and 0.1 nH | above 0 | 0.263 (ff_hot, -40 C) | extracted |
 | DC collector-emitter voltage, slow HBTs at 2.4 V and 100 C | at most 1.4 V | 1.320 V | extracted |
-| B1 with the Q1 emitter return at 0 and 0.1 nH | above 0 | 0.242 (ff_hot, -40 C) | extracted |
 | Peak collector-emitter voltage during both supply ramps, 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), not met | extracted |
 | Q1 current after the ramp, 20 mismatch samples | at least 2.5 mA | 4.33 mA | extracted |
-| DC collector-emitter voltage at 2.4 V and 100 C, 20 samples | at most 1.4 V | 1.317 V | extracted |
-| DC collector-emitter voltage at 2.0 V and -40 C, 20 samples | at least 0.5 V | 0.668 V | extracted |
-| Supply rejection, 20 samples | at least 30 dB | 35.41 dB | extracted |
-| S22 across the selected band, stretch | at most -10 dB | -5.42 dB (ss_cold, -40 C), missed | extracted |
+| DC collector-emitter voltage at 2.4 V and 100 C, 20 samples | at most 1.4 V | 1.318 V | extracted |
+| DC collector-emitter voltage at 2.0 V and -40 C, 20 samples | at least 0.5 V | 0.667 V | extracted |
+| Supply rejection, 20 samples | at least 30 dB | 36.59 dB | extracted |
+| S22 across the selected band, stretch | at most -10 dB | -12.55 dB at tt; -5.73 dB (ff_hot, -40 C), missed at the cap corners | extracted |
 
-The schematic gives, at tt, S21 18.35 dB, S11 -16.49 dB, noise figure 1.55 dB and supply
-rejection 40.7 dB, and at worst S21 16.14 dB, noise figure 2.04 dB, supply rejection 38.3 dB
-and K 1.96. The drawn wiring costs about 0.6 dB of gain and 0.2 dB of noise figure, and most
-of the rejection margin; the design failure notes (supply rejection of the extracted core)
-record the search for its cause.
+The schematic gives, at tt, S21 18.60 dB, S11 -13.76 dB, flatness 0.67 dB, noise figure
+1.55 dB and supply rejection 40.7 dB, with the peaks at 3.563 and 3.785 GHz, and at worst
+S21 16.82 dB, S11 -9.87 dB, K 2.66 and S22 -4.48 dB. The drawn wiring lowers both peaks by
+about 60 MHz, and the tank and the output match are centred on the extraction, not on the
+schematic.
 
-S12 is -43.2 dB or lower at every corner and temperature (ff_hot, 100 C). S22 is -5.4 dB at
-worst (ss_cold, -40 C) and -9.1 dB at best (ff_hot, 100 C), so the output match is the weak
-side of the design; the 50 ohm load is still driven with at least 13 dB of gain.
+S12 is -38.3 dB or lower in both bands at every corner and temperature. S22 is -12.55 dB at
+tt (-12.07 dB at 100 C). The cap corners move the tank by about 5 %, so S22 reaches
+-8.07 dB at ss_cold and -5.73 dB at ff_hot (-40 C); the stretch goal of -10 dB is met at tt
+only. The 50 ohm load is still driven with at least 13 dB of gain at every corner.
+
+The supply tracks of the core were moved away from the bias tracks in commit 27394df (design
+failure notes, supply rejection of the extracted core). At ff_hot and -40 C the supply
+rejection at 1, 3, 10, 30 and 100 MHz went from 33.16, 35.32, 30.56, 30.80 and 33.33 dB to
+34.97, 44.27, 39.38, 40.17 and 53.75 dB (signoff sim of the psrr bench on the extraction, before
+and after the change).
 
 ## Linearity
 
 IIP3 is judged on the model, which runs at every corner in sign-off. The transistor
 two-tone test (`make iip3`) repeats it on the extracted core: two -30 dBm tones 1 MHz apart
 after a power-up transient, the products taken over one whole beat period. The lower of
-the two sides is the figure in both.
+the two sides is the figure in both. The two-tone figures below are of the core of commit
+ec8e443, before the tank and the output match were resized; the input network is unchanged
+since, and `make iip3` was not rerun on the present core.
 
 | Corner | 3.5 GHz, model | 3.5 GHz, two-tone | 3.7 GHz, model | 3.7 GHz, two-tone |
 |---|---|---|---|---|
-| tt | -5.81 dBm | -5.88 dBm | -5.14 dBm | -5.00 dBm |
-| ss_cold | -7.97 dBm | -7.73 dBm | -7.35 dBm | -7.07 dBm |
-| ff_hot | -3.38 dBm | -3.94 dBm | -2.61 dBm | -2.40 dBm |
+| tt | -6.41 dBm | -5.88 dBm (ec8e443) | -5.76 dBm | -5.00 dBm (ec8e443) |
+| ss_cold | -8.20 dBm | -7.73 dBm (ec8e443) | -7.58 dBm | -7.07 dBm (ec8e443) |
+| ff_hot | -4.44 dBm | -3.94 dBm (ec8e443) | -3.73 dBm | -2.40 dBm (ec8e443) |
 
-The model figures are from the model bench of the release run, the two-tone figures from
-`make iip3` of commit ec8e443's netlists (characterise/iip3.txt), which took 72 to 74 minutes
-of CPU a case. The two agree within 0.6 dB, and at ss_cold, the corner closest to the
-limit, the model is 0.24 and 0.28 dB below the transistors. On the schematic at tt the model
-gives -6.08 and -5.38 dBm (model bench, `signoff sim --schematic`) against -6.39 and -5.34 dBm
-from the two-tone run of commit 8dd3bee. The worst IIP3 is 2.3 dB above the limit of
--10 dBm. The output 1 dB compression point was not simulated.
+The model figures are from the model bench of the release run of commit 27394df, the
+two-tone figures from `make iip3` of commit ec8e443's netlists (characterise/iip3.txt),
+which took 72 to 74 minutes of CPU a case. On that earlier core the model bench gave -5.81 /
+-5.14 dBm at tt, -7.97 / -7.35 dBm at ss_cold and -3.38 / -2.61 dBm at ff_hot, within
+0.6 dB of the two-tone run. The present core's higher tank and output-match gain brings the
+model's IIP3 down by 0.2 to 1.1 dB; the worst is 1.8 dB above the limit of -10 dBm. The
+output 1 dB compression point was not simulated.
 
 ## Noise figure and supply rejection, model and transistors
 
 The model prints its noise figure and supply rejection beside the transistor figures. Its
 noise figure is at the band centre, the transistor figure at the same frequency is read
-from the noise testbench of `make plots` (same commit, extracted core).
+from the noise testbench of `make plots`, and the transistor supply rejection is the lowest
+tone of the psrr testbench of `make plots` at the corner's own temperature (both run on the
+extracted core of commit 27394df).
 
 | Corner | NF 3.5 GHz, model | NF 3.5 GHz, transistors | NF 3.7 GHz, model | NF 3.7 GHz, transistors | Supply rejection, model | Supply rejection, transistors |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 1.46 dB | 1.56 dB | 1.51 dB | 1.62 dB | 38.0 dB | 35.7 dB |
-| ss_cold, -40 C | 1.25 dB | 1.42 dB | 1.30 dB | 1.49 dB | 36.1 dB | 35.4 dB |
-| ff_hot, 100 C | 1.65 dB | 1.72 dB | 1.69 dB | 1.76 dB | 37.9 dB | 35.6 dB |
+| tt, 27 C | 1.45 dB | 1.56 dB | 1.50 dB | 1.61 dB | 38.6 dB | 37.2 dB |
+| ss_cold, -40 C | 1.24 dB | 1.42 dB | 1.30 dB | 1.49 dB | 36.1 dB | 35.7 dB |
+| ff_hot, 100 C | 1.65 dB | 1.72 dB | 1.68 dB | 1.76 dB | 40.1 dB | 38.1 dB |
 
 The model reads 0.07 to 0.19 dB of noise figure low. It leaves out the noise of the base-bias
 devices behind the feed resistor and of the HBTs' collector and substrate resistances. Its
-supply rejection is the lowest over 1, 3.2, 10, 32 and 100 MHz and is 0.7 to 2.3 dB
+supply rejection is the lowest over 1, 3.2, 10, 32 and 100 MHz and is 0.4 to 2.0 dB
 optimistic against the psrr testbench. The model has no self-heating, which the testbench's
 transient includes.
 
-The model's gain agrees with the transistor S21 of its own bench within 0.15 dB at every
-corner:
+The model's gain agrees with the transistor S21 of its own bench within 0.29 dB at every
+corner (model bench of the release run of commit 27394df):
 
 | Corner | Model gain 3.5 GHz | Transistor S21 3.5 GHz | Model gain 3.7 GHz | Transistor S21 3.7 GHz |
 |---|---|---|---|---|
-| tt | 18.36 dB | 18.37 dB | 18.33 dB | 18.30 dB |
-| ss_cold | 16.77 dB | 16.68 dB | 16.78 dB | 16.63 dB |
-| ff_hot | 20.00 dB | 19.94 dB | 19.96 dB | 19.90 dB |
+| tt | 18.90 dB | 18.87 dB | 19.25 dB | 19.22 dB |
+| ss_cold | 17.81 dB | 17.52 dB | 18.26 dB | 17.98 dB |
+| ff_hot | 18.83 dB | 18.99 dB | 19.27 dB | 19.41 dB |
+
+The error is largest at ss_cold, where the resistors and capacitors sit at their worst case
+and the model's tank resonates about 0.9 % above the transistors'. A scratch comparison put
+the difference in Q2's output capacitance, 13.6 fF in the model's hybrid-pi against 25.0 fF
+of the device's common-base output; the fit was left as it is, inside the limit.
 
 ## Supply power
 
@@ -184,9 +204,9 @@ The figures are the bias testbench of the release run, averaged over the settled
 
 | Figure | Value | Source |
 |---|---|---|
-| Core area | 335,465 um2, about 516 by 650 um | signoff's LVS figure, `signoff run signoff/lna_core.toml --release` of commit ec8e443 |
-| MIM area | 37,155 um2, 21 % of the 174,800 um2 that rule MIM.gR allows a whole chip | the drawn core |
-| Extracted wiring capacitance | 16.5 pF | Magic's extraction |
+| Core area | 335,465 um2, about 516 by 650 um | signoff's LVS figure, `signoff run signoff/lna_core.toml --release` on the layout of commit 27394df |
+| MIM area | 37,011 um2, 21 % of the 174,800 um2 that rule MIM.gR allows a whole chip | KLayout's merged area of the MIM layer of the same layout |
+| Extracted wiring capacitance | 16.5 pF | signoff's extraction figure of the same run |
 
 The core holds the HBTs, both biases, the switch bank, the rail filter and the supply
 decoupling. The four coils are off the core. The core passes the kit's KLayout DRC with the
@@ -206,12 +226,17 @@ on the extracted core at tt, ss_cold and ff_hot, each at its own supply and temp
 
 ![Supply rejection](plots/lna_psrr.png)
 
-Each band state has a broad gain curve whose peak lies below its band (3.23 GHz for BAND
-low and 3.36 GHz for BAND high at tt, 3.09 and 3.22 GHz at ss_cold, 3.39 and 3.52 GHz at
-ff_hot), so S21 falls across the band by about 1 dB and the in-band figure is set at the
-upper edge. S11 has its dip between 3.5 and 3.8 GHz and stays below -15 dB in both states.
-The noise figure rises with frequency and with temperature. The supply rejection is lowest
-at 30 MHz at every corner (35.7, 35.4 and 35.6 dB at tt, ss_cold and ff_hot, BAND low).
+At tt each band state peaks inside its own band, at 3.506 GHz (BAND low) and 3.716 GHz
+(BAND high), and S21 varies by 0.29 dB across the band. The cap corners move both peaks by
+about 5 %: to 3.356 and 3.558 GHz at ss_cold (flatness 1.06 dB at -40 C) and to 3.674 and
+3.892 GHz at ff_hot (1.85 dB at -40 C), where the lowest in-band gain is still 16.08 and
+17.93 dB. S22 has its dip at the tank's resonance, -12.5 dB across the band at tt, and
+follows the tank at the cap corners (-8.1 dB at ss_cold, -5.8 dB at ff_hot). S11 stays
+below -12 dB in both states at every corner. The noise figure rises with frequency and with
+temperature. The supply rejection is lowest at 1 MHz at every corner (37.2, 35.7 and
+38.1 dB at tt, ss_cold and ff_hot at their own temperatures, BAND low), where the base bias's
+own couplings set it. The per-corner figures here are the benches of `make plots` on the
+extracted core of commit 27394df.
 
 ## Where the design differs from the specification's wording
 
@@ -227,7 +252,7 @@ at 30 MHz at every corner (35.7, 35.4 and 35.6 dB at tt, ss_cold and ff_hot, BAN
   rsil with 20 pF of hv NMOS gate to ground, and the cascode-base filter is 95,400 um2 of hv
   NMOS gate with no MIM. Rule MIM.gR allows 174,800 um2 of MIM for a whole chip, which
   also carries the baseband logic. MIM is kept for the RF nodes, the supply decoupling and
-  the base-bias filter, 37,155 um2 in all.
+  the base-bias filter, 37,011 um2 in all.
 * **Le above the equation's value.** The equation Le = (50 ohm - (Rb + rE))/omega_T gives
   about 0.16 nH at 5 mA with a 0.4 pF Cex (make npn-sweep). The coil is 0.2 nH because it
   has to carry all the degeneration that stability needs with no emitter return at all
@@ -242,7 +267,7 @@ at 30 MHz at every corner (35.7, 35.4 and 35.6 dB at tt, ss_cold and ff_hot, BAN
 
 ## What was not run
 
-* The power-down mode is later work and is not built.
+* The power-down mode is later work and is not built; its three rows stand in signoff/pending.
 * ngspice has no periodic noise analysis. The noise figure is from .noise about the
   operating point, which holds for this unclocked circuit.
 * Mismatch is simulated at the typical corner only, with 20 fixed seeds, on the bias and on
