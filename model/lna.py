@@ -16,9 +16,14 @@ FORCING = 1e6
 
 # Elements
 
+def series(element, omega):
+    """Resistance in series with an inductance."""
+    return 1 / (element["r"] + 1j * omega * element["l"])
+
+
 def coil(element, omega):
     """Lumped coil: L in series with its loss R, self-capacitance across both."""
-    return 1 / (element["r"] + 1j * omega * element["l"]) + 1j * omega * element["c"]
+    return series(element, omega) + 1j * omega * element["c"]
 
 
 def capacitor(element, omega):
@@ -43,11 +48,6 @@ def hybrid_pi(network, transistor, base, collector, emitter, inner, omega):
     network.impedance(c, collector, transistor["rc"])
     substrate = 1 / (transistor["rsub"] + 1 / (1j * omega * transistor["ccs"]))
     network.admittance(collector, GROUND, substrate)
-
-
-def series(element, omega):
-    """Resistance in series with an inductance."""
-    return 1 / (element["r"] + 1j * omega * element["l"])
 
 
 def emitter_path(params, omega):

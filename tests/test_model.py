@@ -183,7 +183,7 @@ class ModelTest(unittest.TestCase):
             self.assertAlmostEqual(base[frequency] - twice[frequency], 20 * math.log10(2), places=9)
 
     def test_supply_pin_raises_the_tank(self):
-        # the decoupling and the lead put about -2 ohm in series with Ld's 44 ohm at 3.5 GHz,
+        # the decoupling and the supply lead put about -2 ohm in series with Ld's 44 ohm at 3.5 GHz,
         # so the peak sits about 2 % above the one with VDD held
         params = tt_parameters()
         held = copy.deepcopy(params)
