@@ -19,6 +19,7 @@ SCHEMATIC = os.path.join(kit.ROOT, "lna", "lna_core.spice")
 DECOUPLING = sorted(name for name in kit.netlist(SCHEMATIC, "lna_core")
                     if name.lower().startswith("xdecouple"))
 DECOUPLING_CAP = kit.sizes(SCHEMATIC, "lna_core", DECOUPLING[0], "w", "l")
+TANK_FEED = kit.sizes(SCHEMATIC, "lna_core", "Xtank_feed", "w", "l")
 
 # vertical Metal4 tracks between the left column and the bias blocks on the right, with widths
 # CASC and CGND run side by side. The Q2 base return flows up one and down the other, so the
@@ -34,7 +35,7 @@ BIAS_NETS = ("BIAS", "QBASE", "MIRROR")
 
 
 def decoupling(layout):
-    """Draw the supply decoupling as MIM squares, top plates on VDD and bottom plates on VSS."""
+    """Draw the tank decoupling as MIM squares on VTANK over VSS, fed from VDD by the rsil above it."""
     cell = layout.create_cell("decoupling")
     area = len(DECOUPLING) * kit.microns(DECOUPLING_CAP["w"]) * kit.microns(DECOUPLING_CAP["l"])
     outline, plates = kit.mim_array(cell, area, 0.0, 0.0, 4, 20)
@@ -44,13 +45,26 @@ def decoupling(layout):
     kit.via(cell, "Metal3", "Metal5", outline[0], outline[1] - 3.0, outline[2], outline[1] - 1.0)
     kit.pin(cell, "Metal3", "VSS", outline[2] - 3.0, outline[1] - 3.0, outline[2], outline[1] - 1.0)
 
-    # VDD on a TopMetal1 tab beside the right plate of the second row
+    # VTANK on a TopMetal1 tab beside the right plate of the second row, where Ld lands
     plate = max(plates[4:8], key=lambda rect: rect[2])
     tab = (plate[2] - 1.0, plate[1] + 4.0, outline[2] + 4.0, plate[3] - 4.0)
     kit.box(cell, "TopMetal1", *tab)
-    vdd = (outline[2], tab[1], outline[2] + 4.0, tab[3])
-    kit.via(cell, "TopMetal1", "TopMetal2", *vdd)
-    kit.pin(cell, "TopMetal2", "VDD", *vdd)
+    vtank = (outline[2], tab[1], outline[2] + 4.0, tab[3])
+    kit.via(cell, "TopMetal1", "TopMetal2", *vtank)
+    kit.pin(cell, "TopMetal2", "VTANK", *vtank)
+
+    # tank feed above the top right plate, its lower end down onto the plate on TopMetal1
+    top_plate = max(plates[-4:], key=lambda rect: rect[2])
+    feed = kit.place(cell, kit.device(layout, "rsil", **TANK_FEED), 0.0, 0.0)
+    size = kit.extent(feed)
+    feed.transform(kit.pya.Trans(kit.um(top_plate[2] - 2.0 - size[2]), kit.um(outline[3] + 4.0 - size[1])))
+    low, high = kit.terminals(feed)
+    kit.via(cell, "Metal1", "TopMetal1", low[0], low[1] - 3.0, low[2], low[3])
+    kit.box(cell, "TopMetal1", low[0], top_plate[3] - 4.0, low[2], low[3])
+
+    # VDD at the upper end on TopMetal2
+    kit.via(cell, "Metal1", "TopMetal2", high[0], high[1], high[2], high[3] + 3.0)
+    kit.pin(cell, "TopMetal2", "VDD", high[0], high[1], high[2], high[3] + 3.0)
     return cell
 
 
@@ -135,14 +149,16 @@ def draw(layout):
         lower, upper = sorted((metal, "Metal4"), key=kit.METALS.index)
         kit.via(cell, lower, upper, track[net][0], pin[1], track[net][1], pin[3])
 
-    # VDD track from the rail filter up to the decoupling pin on TopMetal2
+    # VDD track from the rail filter up to the tank feed on TopMetal2
     name, supply_pin = kit.pin_box(supply, "VDD")
-    vdd_top = (supply_pin[1] + 2.0, supply_pin[1] + 5.0)
+    vdd_top = (supply_pin[1], supply_pin[3])
     kit.via(cell, "Metal4", "TopMetal2", track["VDD"][0] - 1.0, vdd_top[0], track["VDD"][1] + 1.0,
             vdd_top[1])
     kit.box(cell, "TopMetal2", supply_pin[2] - 1.0, vdd_top[0], track["VDD"][1] + 1.0, vdd_top[1])
     kit.pin(cell, "TopMetal2", "VDD", *supply_pin)
     reach["VDD"] += list(vdd_top)
+    name, tank_supply = kit.pin_box(supply, "VTANK")
+    kit.pin(cell, "TopMetal2", "VTANK", *tank_supply)
 
     # tracks, VSS and CGND down to the bottom edge as ports
     for net in ("VSS", "CGND"):
@@ -158,7 +174,7 @@ def draw(layout):
     kit.box(cell, "TopMetal2", tank_pin[0], gain_tank[1], tank_pin[2], tank_pin[3])
     kit.pin(cell, "TopMetal2", "TANK", tank_pin[0], gain_box[3], tank_pin[2], gain_box[3] + 3.0)
 
-    # VDD of the tank bank straight up into the decoupling top plates
+    # VTANK of the tank bank straight up into the decoupling top plates
     name, tank_vdd = kit.pin_box(tank, "VDD")
     supply_plates = kit.extent(supply, "TopMetal1")
     link = (tank_vdd[0] - 1.5, tank_vdd[3] + 0.5, tank_vdd[2] + 1.5, tank_vdd[3] + 3.0)
