@@ -3,7 +3,7 @@ CONFIG := signoff/lna.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep layout magic-drc crossings layout-plot rule-check model plots
+.PHONY: sim test blocks npn-sweep iip3 inductance-sweep feedback-sweep supply-sweep layout magic-drc crossings layout-plot rule-check model plots
 
 # whole sign-off of the configuration, every corner and sample, on the drawn core
 sim: build/gds/lna_core.gds
@@ -38,6 +38,10 @@ inductance-sweep:
 # K, mu, gain and match against the feedback resistor, outside CI
 feedback-sweep:
 	$(PYTHON) characterise/feedback_sweep.py --output characterise/feedback_sweep.txt
+
+# both band states against the supply lead, extracted core at three corners, outside CI
+supply-sweep: build/gds/lna_core.gds
+	$(PLOT_PYTHON) characterise/supply_sweep.py
 
 # short benches at the crossings of process, passives, supply and temperature, outside CI
 crossings:

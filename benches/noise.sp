@@ -35,12 +35,18 @@ let source_dtemp = 16.85 - $temp
 alter Rsource_low dtemp = $&source_dtemp
 alter Rsource_high dtemp = $&source_dtemp
 
-noise v(rfout_low) Vsource_low lin 21 3.4e9 3.6e9
-setplot noise1
-wrdata noise_low.txt inoise_spectrum
+* supply lead swept as in the S-parameter bench
+foreach lead 0.03n 0.1n 0.3n 1n
+  alter llead_low = $lead
+  alter llead_high = $lead
 
-noise v(rfout_high) Vsource_high lin 21 3.6e9 3.8e9
-setplot noise3
-wrdata noise_high.txt inoise_spectrum
+  noise v(rfout_low) Vsource_low lin 21 3.4e9 3.6e9
+  setplot previous
+  wrdata noise_low_{$lead}.txt inoise_spectrum
+
+  noise v(rfout_high) Vsource_high lin 21 3.6e9 3.8e9
+  setplot previous
+  wrdata noise_high_{$lead}.txt inoise_spectrum
+end
 .endc
 .end

@@ -7,7 +7,7 @@ LNA stability with the Q1 emitter return swept
 * not need the tighter tolerance, which the power-up transients keep.
 .option reltol=1e-3
 
-* supplies, 0.5 ohm and 1 nH each
+* supplies through 0.5 ohm and a lead, swept below
 Vsupply_low supply_low 0 {vdd}
 Rlead_low supply_low lead_low 0.5
 Llead_low lead_low vdd_low 1n
@@ -35,19 +35,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Ld returns through the core's decoupling, so the supply lead is swept, 0.03 to 1 nH.
 * 10 MHz steps: 20 points in each band, K and B1 up to 20 GHz
-sp lin 1991 0.1e9 20e9
+foreach lead 0.03n 0.1n 0.3n 1n
+  alter llead_low = $lead
+  alter llead_high = $lead
+  sp lin 1991 0.1e9 20e9
 
-let s11 = S_1_1
-let s21 = S_2_1
-let s12 = S_1_2
-let s22 = S_2_2
-wrdata sp_low.txt s11 s21 s12 s22
+  let s11 = S_1_1
+  let s21 = S_2_1
+  let s12 = S_1_2
+  let s22 = S_2_2
+  wrdata sp_low_{$lead}.txt s11 s21 s12 s22
 
-let s11 = S_3_3
-let s21 = S_4_3
-let s12 = S_3_4
-let s22 = S_4_4
-wrdata sp_high.txt s11 s21 s12 s22
+  let s11 = S_3_3
+  let s21 = S_4_3
+  let s12 = S_3_4
+  let s22 = S_4_4
+  wrdata sp_high_{$lead}.txt s11 s21 s12 s22
+end
 .endc
 .end

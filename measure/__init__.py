@@ -7,6 +7,9 @@ import sys
 import numpy as np
 
 BANDS = {"low": (3.4e9, 3.6e9), "high": (3.6e9, 3.8e9)}
+
+# supply lead inductances of the small-signal benches, as the decks name their files
+SUPPLY_LEADS = ("0.03n", "0.1n", "0.3n", "1n")
 MIN_BAND_POINTS = 5
 
 

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from . import BANDS, MeasureError, band_points, run
+from . import BANDS, SUPPLY_LEADS, MeasureError, band_points, run
 from .wrdata import increasing, read
 
 STATES = ("low", "high")
@@ -43,17 +43,18 @@ def band_noise_figure(path, state):
     return figure[worst], frequency[band][worst]
 
 
-def figures(folder):
+def figures(folder, leads=SUPPLY_LEADS):
     details = []
     worst = []
-    for state in STATES:
-        path = os.path.join(folder, f"noise_{state}.txt")
-        figure, frequency = band_noise_figure(path, state)
-        low, high = BANDS[state]
-        details.append(
-            f"band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
-            f"NF {figure:.3f} dB max at {frequency / 1e9:.4g} GHz")
-        worst.append(figure)
+    for lead in leads:
+        for state in STATES:
+            path = os.path.join(folder, f"noise_{state}_{lead}.txt")
+            figure, frequency = band_noise_figure(path, state)
+            low, high = BANDS[state]
+            details.append(
+                f"lead {lead}H, band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
+                f"NF {figure:.3f} dB max at {frequency / 1e9:.4g} GHz")
+            worst.append(figure)
     return {"nf_max_db": max(worst)}, details
 
 

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from . import BANDS, MeasureError, band_mask, band_points, run
+from . import BANDS, SUPPLY_LEADS, MeasureError, band_mask, band_points, run
 from .wrdata import FormatError, increasing, read
 
 STATES = ("low", "high")
@@ -111,11 +111,18 @@ def state_figures(data, state, path):
     }
 
 
-def figures(folder):
-    per_state = {}
-    for state in STATES:
-        path = os.path.join(folder, f"sp_{state}.txt")
-        per_state[state] = state_figures(load(path), state, path)
+def farthest_peak(peaks, state):
+    """The peak farthest from its band's centre, so a peak row judges the worst lead."""
+    centre = sum(BANDS[state]) / 2
+    return max(peaks, key=lambda peak: abs(peak * 1e9 - centre))
+
+
+def figures(folder, leads=SUPPLY_LEADS):
+    per_case = {}
+    for lead in leads:
+        for state in STATES:
+            path = os.path.join(folder, f"sp_{state}_{lead}.txt")
+            per_case[lead, state] = state_figures(load(path), state, path)
 
     worst = {
         "s21_min_db": min,
@@ -126,18 +133,16 @@ def figures(folder):
         "b1_min": min,
         "flat_db": max,
     }
-    values = {
-        name: pick(per_state[state][name] for state in STATES) for name, pick in worst.items()
-    }
+    values = {name: pick(case[name] for case in per_case.values()) for name, pick in worst.items()}
     for state in STATES:
-        values[f"peak_{state}_ghz"] = per_state[state]["peak_ghz"]
+        peaks = [per_case[lead, state]["peak_ghz"] for lead in leads]
+        values[f"peak_{state}_ghz"] = farthest_peak(peaks, state)
 
     details = []
-    for state in STATES:
+    for (lead, state), summary in per_case.items():
         low, high = BANDS[state]
-        summary = per_state[state]
         details.append(
-            f"band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
+            f"lead {lead}H, band {state} ({low / 1e9:g} to {high / 1e9:g} GHz): "
             f"S21 {summary['s21_min_db']:.2f} dB min, S11 {summary['s11_max_db']:.2f} dB max, "
             f"S22 {summary['s22_max_db']:.2f} dB max, S12 {summary['s12_max_db']:.2f} dB max, "
             f"K {summary['k_min']:.3f} min, B1 {summary['b1_min']:.3f} min, "

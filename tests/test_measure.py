@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import (  # noqa: E402
-    MeasureError, noise, psrr, sparam, tone_amplitude, tran, uniform_grid, wrdata)
+    SUPPLY_LEADS, MeasureError, noise, psrr, sparam, tone_amplitude, tran, uniform_grid, wrdata)
 
 BOLTZMANN = 1.380649e-23
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
@@ -182,11 +182,16 @@ def reverse_point(db):
     return (DEFAULT[0], DEFAULT[1], amplitude(db), DEFAULT[3])
 
 
+# one supply lead's file, the one the garbled cases spoil
+LEAD = SUPPLY_LEADS[1]
+
+
 class SparamTest(Folder):
-    def write_state(self, state, points, **grid):
+    def write_state(self, state, points, leads=SUPPLY_LEADS, **grid):
         frequency, (s11, s21, s12, s22) = sweep(points, **grid)
-        write_wrdata(self.path(f"sp_{state}.txt"), ("frequency", frequency),
-                     [("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)])
+        for lead in leads:
+            write_wrdata(self.path(f"sp_{state}_{lead}.txt"), ("frequency", frequency),
+                         [("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)])
 
     def test_stability_by_hand(self):
         for s11, s21, s12, s22, k, b1 in (MATCHED, MISMATCHED, UNSTABLE):
@@ -213,7 +218,41 @@ class SparamTest(Folder):
                 self.assertEqual(set(values), set(expected))
                 for name, value in expected.items():
                     self.assertAlmostEqual(values[name], value, places=5, msg=name)
-                self.assertEqual(len(details), 2)
+                self.assertEqual(len(details), 2 * len(SUPPLY_LEADS))
+
+    def test_worst_over_leads(self):
+        # the worst of every figure sits on another lead, and the peak of the low state strays
+        # farthest on a third
+        strays = {"shortest": {350: gain_point(13.2), 340: match_point(-9.5)},
+                  "longest": {355: output_point(-7), 10: MISMATCHED[:4]}}
+        for first, last in (("shortest", "longest"), ("longest", "shortest")):
+            with self.subTest(first=first):
+                self.write_state("low", {}, leads=SUPPLY_LEADS[1:-1])
+                self.write_tank("high", 3.70e9)
+                self.write_state("low", strays[first], leads=SUPPLY_LEADS[:1])
+                self.write_state("low", strays[last], leads=SUPPLY_LEADS[-1:])
+                self.write_tank("high", 3.66e9, leads=SUPPLY_LEADS[2:3])
+                self.write_tank("high", 3.75e9, leads=SUPPLY_LEADS[1:2])
+                values, details = sparam.figures(self.folder)
+                self.assertAlmostEqual(values["s21_min_db"], 13.2, places=5)
+                self.assertAlmostEqual(values["s11_max_db"], -9.5, places=5)
+                self.assertAlmostEqual(values["s22_max_db"], -7, places=5)
+                self.assertAlmostEqual(values["k_min"], 1.06, places=5)
+                self.assertAlmostEqual(values["peak_high_ghz"], 3.75, delta=0.002)
+                self.assertIn(f"lead {SUPPLY_LEADS[0]}H, band low", details[0])
+
+    def test_farthest_peak(self):
+        for peaks in ((3.52, 3.43, 3.55), (3.55, 3.43, 3.52)):
+            with self.subTest(peaks=peaks):
+                self.assertEqual(sparam.farthest_peak(peaks, "low"), 3.43)
+        self.assertEqual(sparam.farthest_peak((3.62, 3.79), "high"), 3.79)
+        self.assertEqual(sparam.farthest_peak((3.79, 3.62), "high"), 3.79)
+
+    def test_missing_lead_fails(self):
+        self.write_state("low", {})
+        self.write_state("high", {})
+        os.remove(self.path(f"sp_high_{SUPPLY_LEADS[-1]}.txt"))
+        self.assertFails(sparam, SUPPLY_LEADS[-1])
 
     def test_command_output(self):
         self.write_state("low", {})
@@ -248,11 +287,11 @@ class SparamTest(Folder):
                 self.assertFails(sparam)
         with self.subTest("real s21"):
             frequency, (s11, s21, s12, s22) = sweep({})
-            write_wrdata(self.path("sp_high.txt"), ("frequency", frequency),
+            write_wrdata(self.path(f"sp_high_{LEAD}.txt"), ("frequency", frequency),
                          [("s11", s11), ("s21", abs(s21)), ("s12", s12), ("s22", s22)])
             self.assertFails(sparam)
         with self.subTest("garbled"):
-            with open(self.path("sp_high.txt"), "a") as handle:
+            with open(self.path(f"sp_high_{LEAD}.txt"), "a") as handle:
                 handle.write(" 2.1e10 0.1 0.0 ; 5.6\n")
             self.assertFails(sparam)
         with self.subTest("unilateral"):
@@ -261,14 +300,15 @@ class SparamTest(Folder):
 
     # S21 peak of each band state
 
-    def write_tank(self, state, centre, step=SWEEP_STEP, skip=()):
+    def write_tank(self, state, centre, step=SWEEP_STEP, skip=(), leads=SUPPLY_LEADS):
         frequency = np.arange(round(0.05e9 / step), round(20.05e9 / step) + 1) * step
         keep = ~np.isin(np.round(frequency / 1e6), skip)
         frequency = frequency[keep]
         count = frequency.size
-        write_wrdata(self.path(f"sp_{state}.txt"), ("frequency", frequency),
-                     [("s11", np.full(count, 0.1 + 0j)), ("s21", tank_s21(frequency, centre)),
-                      ("s12", np.full(count, 0.01 + 0j)), ("s22", np.full(count, 0.1 + 0j))])
+        for lead in leads:
+            write_wrdata(self.path(f"sp_{state}_{lead}.txt"), ("frequency", frequency),
+                         [("s11", np.full(count, 0.1 + 0j)), ("s21", tank_s21(frequency, centre)),
+                          ("s12", np.full(count, 0.01 + 0j)), ("s22", np.full(count, 0.1 + 0j))])
 
     def test_peak_between_grid_points(self):
         self.write_tank("low", 3.537e9)
@@ -306,18 +346,18 @@ class SparamTest(Folder):
     def test_garbled_peak_sweep_fails(self):
         self.write_tank("low", 3.5e9)
         self.write_tank("high", 3.7e9)
-        with open(self.path("sp_high.txt")) as handle:
+        with open(self.path(f"sp_high_{LEAD}.txt")) as handle:
             lines = handle.readlines()
         row = next(number for number, line in enumerate(lines) if " 3.70000000e+09 " in line)
         with self.subTest("text field"):
             fields = lines[row].split()
             fields[3] = "-1.2e+"
             garbled = lines[:row] + [" " + " ".join(fields) + "\n"] + lines[row + 1:]
-            with open(self.path("sp_high.txt"), "w") as handle:
+            with open(self.path(f"sp_high_{LEAD}.txt"), "w") as handle:
                 handle.writelines(garbled)
             self.assertFails(sparam, "not a number")
         with self.subTest("cut inside a row"):
-            with open(self.path("sp_high.txt"), "w") as handle:
+            with open(self.path(f"sp_high_{LEAD}.txt"), "w") as handle:
                 handle.writelines(lines[:row] + [lines[row][:40]])
             self.assertFails(sparam, "fields")
 
@@ -329,7 +369,7 @@ def inoise_for(nf_db, resistance=50.0, temperature=290.0):
 
 
 class NoiseTest(Folder):
-    def write_state(self, state, figures_db):
+    def write_state(self, state, figures_db, leads=SUPPLY_LEADS):
         frequency = np.arange(60, 85) * STEP
         figure = np.full(frequency.size, 1.5)
         traps = {"low": (67, 73, 74), "high": (71, 77)}
@@ -338,8 +378,10 @@ class NoiseTest(Folder):
         for k, value in figures_db.items():
             figure[k - 60] = value
         inoise = [inoise_for(value) for value in figure]
-        write_wrdata(self.path(f"noise_{state}.txt"), ("frequency", frequency),
-                     [("inoise_spectrum", inoise), ("onoise_spectrum", np.full(len(inoise), 1e-9))])
+        for lead in leads:
+            write_wrdata(self.path(f"noise_{state}_{lead}.txt"), ("frequency", frequency),
+                         [("inoise_spectrum", inoise),
+                          ("onoise_spectrum", np.full(len(inoise), 1e-9))])
 
     def test_noise_factor(self):
         self.assertAlmostEqual(noise.noise_factor(inoise_for(10 * math.log10(2))), 2.0, places=12)
@@ -360,13 +402,26 @@ class NoiseTest(Folder):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(parse_figures(result.stdout)["nf_max_db"], 2.4, places=6)
 
+    def test_worst_over_leads(self):
+        for shortest, longest in ((2.6, 2.1), (2.1, 2.6)):
+            with self.subTest(shortest=shortest, longest=longest):
+                self.write_state("low", {68: 1.9})
+                self.write_state("high", {76: 1.9})
+                self.write_state("high", {76: shortest}, leads=SUPPLY_LEADS[:1])
+                self.write_state("low", {68: longest}, leads=SUPPLY_LEADS[-1:])
+                values, details = noise.figures(self.folder)
+                self.assertAlmostEqual(values["nf_max_db"], 2.6, places=6)
+                self.assertEqual(len(details), 2 * len(SUPPLY_LEADS))
+
     def test_bad_input_fails(self):
         self.write_state("low", {})
         self.assertFails(noise)
-        with open(self.path("noise_high.txt"), "w") as handle:
+        self.write_state("high", {}, leads=SUPPLY_LEADS[:-1])
+        self.assertFails(noise, SUPPLY_LEADS[-1])
+        with open(self.path(f"noise_high_{LEAD}.txt"), "w") as handle:
             handle.write(" frequency inoise_spectrum\n 3.6e9 1e-9\n 3.7e9\n")
         self.assertFails(noise)
-        write_wrdata(self.path("noise_high.txt"), ("frequency", [3.6e9, 3.7e9, 3.8e9]),
+        write_wrdata(self.path(f"noise_high_{LEAD}.txt"), ("frequency", [3.6e9, 3.7e9, 3.8e9]),
                      [("inoise_spectrum", [1e-9] * 3)])
         self.assertFails(noise)
 
