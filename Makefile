@@ -22,6 +22,9 @@ blocks:
 	grep -h -E '^(casc_v|a_v|vce_qd_v|supply_casc_1meg|supply_casc_3meg|qd_loop_dc_db|qd_loop_max_db|qd_unity_hz|qd_phase_margin_deg) = ' build/blocks/cascode_bias.log
 	grep -h -E '^(ic1_ma|iref_ua|psrr_freq_hz|psrr_db|ref_loop_dc_db|ref_loop_max_db|mir_loop_dc_db|mir_unity_hz|mir_phase_margin_deg) = ' build/blocks/base_bias.log build/blocks/base_bias_loop.log
 
+# each record names the target that wrote it
+npn-sweep iip3 inductance-sweep feedback-sweep supply-sweep crossings: export RECORD_COMMAND = make $@
+
 NPN_SWEEP_DIR ?= build/npn_sweep
 
 npn-sweep:

@@ -1,8 +1,10 @@
 """Shared deck, run and table helpers of the LNA characterisation scripts."""
 
+import datetime
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -52,6 +54,9 @@ VDD = TYPICAL.vdd
 OPTIONS = ".option reltol=1e-4 rshunt=1e13 gmin=1e-15"
 BANDS = {"low": (3.4e9, 3.6e9), "high": (3.6e9, 3.8e9)}
 
+# A record names the uncommitted changes under these folders.
+RECORDED_FOLDERS = ("lna", "benches", "layout", "characterise", "signoff")
+
 ERROR_PATTERNS = (
     re.compile(r"^\s*(error|fatal)", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -63,6 +68,10 @@ ERROR_PATTERNS = (
 
 class CharacteriseError(Exception):
     pass
+
+
+# commit and changed files read when the run started
+started = None
 
 
 # Run folder and decks
@@ -284,17 +293,85 @@ def finite(value, what):
     return value
 
 
+def git(*arguments):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CharacteriseError(f"git cannot be run ({error})") from None
+    if result.returncode != 0:
+        raise CharacteriseError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def tree_state():
+    """Short commit of HEAD and the tracked files under RECORDED_FOLDERS that differ from it."""
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{4,40}", commit):
+        raise CharacteriseError(f"git rev-parse gave {commit!r} for HEAD")
+
+    # With -z a renamed entry is followed by its old path, which is skipped.
+    entries = iter(git("status", "--porcelain", "-z", "--untracked-files=no", "--",
+                       *RECORDED_FOLDERS).split("\0"))
+    changed = []
+    for entry in entries:
+        if not entry:
+            continue
+        changed.append(entry[3:])
+        if entry[0] in "RC":
+            next(entries, None)
+    return commit, sorted(changed)
+
+
+def start_run():
+    global started
+    started = tree_state()
+
+
+def run_lines(output):
+    """Comment lines naming the run that writes the record at output."""
+    if started is None:
+        raise CharacteriseError("the tree was not read at the start of the run")
+    commit, changed = started
+    now_commit, now_changed = tree_state()
+    if now_commit != commit:
+        raise CharacteriseError(f"HEAD moved from {commit} to {now_commit} during the run")
+    if now_changed != changed:
+        moved = sorted(set(changed) ^ set(now_changed))
+        raise CharacteriseError(f"tracked files changed during the run: {', '.join(moved)}")
+
+    # The record being rewritten is no change to what made it.
+    try:
+        record = output.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        record = None
+    changed = [name for name in changed if name != record]
+
+    script = shlex.join([Path(sys.executable).name] + sys.argv)
+    command = os.environ.get("RECORD_COMMAND")
+    made_by = f"{command}, which ran {script}," if command else script
+    date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+    lines = [f"# Made by {made_by} on commit {commit} on {date} (UTC)."]
+    if changed:
+        lines.append(f"# The tree held uncommitted changes to {', '.join(changed)}.")
+    else:
+        lines.append("# The tree held no uncommitted changes to tracked files under "
+                     f"{', '.join(RECORDED_FOLDERS[:-1])} or {RECORDED_FOLDERS[-1]}.")
+    return lines
+
+
 def write_output(path, lines):
+    """Write a record with the lines naming its run after its first line."""
     output = Path(path)
     if not output.is_absolute():
         output = ROOT / output
-    text = "\n".join(lines) + "\n"
+    text = "\n".join(lines[:1] + run_lines(output) + lines[1:]) + "\n"
     output.write_text(text)
     sys.stdout.write(text)
 
 
 def main_guard(main, name):
     try:
+        start_run()
         main()
     except (CharacteriseError, MeasureError, OSError, ValueError, subprocess.SubprocessError) as error:
         sys.stderr.write(f"{name}: {error}\n")

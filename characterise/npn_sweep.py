@@ -8,10 +8,11 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from common import CharacteriseError, main_guard, write_output
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -40,7 +41,7 @@ RB_FREQUENCY = 10e9
 RB_SPAN_HIGH = 20e9
 
 
-class SweepError(Exception):
+class SweepError(CharacteriseError):
     pass
 
 
@@ -415,7 +416,7 @@ def report(points, card, q1_points):
         ["Cex", "fT_eff", "fT_eff sim", "fT_eff gm_dc", "F", "NF", "Le"],
         ["pF", "GHz", "GHz", "GHz", "", "dB", "pH"],
         rows)
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main():
@@ -453,15 +454,8 @@ def main():
     low, high = (value * 1e-3 / UNITS for value in Q1_RANGE_MA)
     q1_points = [p for p in points if low * 0.98 <= p["ic"] <= high * 1.02]
 
-    text = report(points, card, q1_points)
-    output = ROOT / arguments.output
-    output.write_text(text)
-    sys.stdout.write(text)
+    write_output(arguments.output, report(points, card, q1_points))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SweepError, OSError, ValueError, subprocess.SubprocessError) as error:
-        sys.stderr.write(f"npn_sweep: {error}\n")
-        sys.exit(1)
+    main_guard(main, "npn_sweep")
