@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import BANDS, MeasureError, band_points  # noqa: E402
-from measure import last_periods, tone_amplitude, uniform_grid  # noqa: E402
+from measure import tone_amplitude, uniform_grid  # noqa: E402
 from measure import noise, psrr, sparam  # noqa: E402
 from measure.wrdata import increasing, read  # noqa: E402
 
@@ -152,33 +152,30 @@ def read_noise(folder, state):
 
 
 def read_psrr(folder):
-    """Tone frequencies and supply rejection in dB, from the records of every tone."""
+    """Tone frequencies and supply rejection in dB, from the one record of the tone sequence."""
+    path, time, vdd, current = psrr.read_record(Path(folder))
     ratios = []
     for frequency in psrr.TONES:
-        path = Path(folder) / f"psrr_f{frequency:.0f}.txt"
-        data = read(path, ("vdd", "ie"), scale="time")
-        time = increasing(data["time"], path, strict=False)
-        if np.iscomplexobj(data["vdd"]) or np.iscomplexobj(data["ie"]):
-            raise PlotError(f"{path}: a transient record must hold real vectors")
-        for name in ("vdd", "ie"):
-            steady_tone(time, data[name], frequency, f"{path}: {name}")
-        ratios.append(psrr.ratio_db(time, data["vdd"], data["ie"], frequency, path))
+        start = psrr.window(time, frequency, path)
+        for name, values in (("vdd", vdd), ("ie", current)):
+            steady_tone(time, values, frequency, start, f"{path}: {name}")
+        ratios.append(psrr.ratio_db(time, vdd, current, frequency, path))
     return np.array(psrr.TONES), np.array(ratios)
 
 
-def steady_tone(time, values, frequency, path, tolerance=STEADY_TOLERANCE):
-    """Raise unless the tone has the same amplitude in each of the last two periods.
+def steady_tone(time, values, frequency, start, path, tolerance=STEADY_TOLERANCE):
+    """Raise unless the tone has the same amplitude in each period of its window from start.
 
-    The ratio is taken over the last two periods wherever the tone began, so a record
-    cut short after the tone came on would otherwise pass unnoticed.
+    Each window is placed from the record's first point, so a record that does not begin at
+    the first tone, or a tone still settling, would otherwise pass unnoticed.
     """
-    start, _ = last_periods(time, frequency, psrr.PERIODS, path)
     amplitudes = []
     for period in range(psrr.PERIODS):
         grid = uniform_grid(start + period / frequency, frequency, 1, psrr.POINTS_PER_PERIOD)
         amplitudes.append(tone_amplitude(grid, np.interp(grid, time, values), frequency))
     if min(amplitudes) <= (1 - tolerance) * max(amplitudes):
-        raise PlotError(f"{path}: the tone is not steady over the last {psrr.PERIODS} periods "
+        raise PlotError(f"{path}: the tone is not steady over its {psrr.PERIODS} measured periods "
+                        f"at {frequency / 1e6:g} MHz "
                         f"(amplitudes {', '.join(f'{value:.3g}' for value in amplitudes)})")
 
 

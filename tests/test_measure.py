@@ -473,74 +473,152 @@ def jittered_time(duration, count, seed):
     return np.concatenate([[0.0], np.cumsum(steps)]) * duration / steps.sum()
 
 
-def psrr_record(frequency, ratio_db, periods=5.0, count=1500, seed=1):
-    """Supply and emitter records with a known (dV/V)/(dI/I) over the last two periods."""
-    time = jittered_time(periods / frequency, count, seed)
-    omega = 2 * np.pi * frequency
+SUPPLY_TONE_DB = {1e6: 36.0, 3e6: 44.3, 10e6: 39.4, 30e6: 40.2, 100e6: 53.8}
+
+
+def psrr_tone(frequency, ratio_db, bias, local):
+    """Supply and emitter current of one tone of the sequence, local time from its start.
+
+    The ratio holds over the measured periods. Over the settling period the emitter ripple
+    is three times larger, so a window placed on it gives another figure.
+    """
     supply, ripple = 2.2, 0.01
-    bias, slope = 3e-3, 2e-5 * frequency
-    centre = time[-1] - 1 / frequency
-    current_mean = bias + slope * centre
-    current_ripple = current_mean * (ripple / supply) / amplitude(ratio_db)
-    vdd = supply + ripple * np.cos(omega * time + 0.3) + 1e-3 * frequency * (time - centre)
+    period = 1 / frequency
+    omega = 2 * np.pi * frequency
+    centre = (psrr.SETTLING_PERIODS + psrr.PERIODS / 2) * period
+    current_ripple = bias * (ripple / supply) / amplitude(ratio_db)
+    settling = local < psrr.SETTLING_PERIODS * period
+    vdd = supply + ripple * np.cos(omega * local + 0.3) + 1e-3 * frequency * (local - centre)
+    swing = np.where(settling, 3 * current_ripple, current_ripple)
     # Emitter current flows out of the device, so its sign is negative.
-    ie = -(bias + slope * time + current_ripple * np.sin(omega * time))
-    return time, vdd, ie
+    ie = -(bias + 2e-5 * frequency * (local - centre) + swing * np.sin(omega * local))
+    return vdd, ie
+
+
+def psrr_record(ratios=SUPPLY_TONE_DB, tone_on=40e-6, cut=None, points_per_period=300, seed=1):
+    """One record as the deck writes it: the tones in the deck's sequence from the first one's start.
+
+    Each tone has its known ratio over its measured periods and a mean current of its own, so
+    a window placed on another tone gives another figure. The record is continuous from one
+    tone to the next: the step between them decays over the settling period, as a transient
+    would. It ends cut seconds after the first tone's start, or after the last tone.
+    """
+    periods = psrr.SETTLING_PERIODS + psrr.PERIODS
+    times, supplies, currents = [], [], []
+    begin, previous = 0.0, (2.2 - 0.05, -2.8e-3)
+    for index, frequency in enumerate(psrr.SEQUENCE):
+        period = 1 / frequency
+        # a point at each period's start, as the deck's breakpoints give
+        local = np.concatenate([
+            (count + jittered_time(1, points_per_period + 1, seed + periods * index + count)[:-1])
+            * period for count in range(periods)])
+        local = np.append(local, periods * period)
+        bias = (3 + 0.2 * index) * 1e-3
+        tone = psrr_tone(frequency, ratios[frequency], bias, local)
+        settling = local < psrr.SETTLING_PERIODS * period
+        decay = np.where(settling, np.exp(-4 * local / period), 0.0)
+        vdd, ie = (values + (before - values[0]) * decay for values, before in zip(tone, previous))
+        previous = (vdd[-1], ie[-1])
+        last = index == len(psrr.SEQUENCE) - 1
+        times.append(begin + (local if last else local[:-1]))
+        supplies.append(vdd if last else vdd[:-1])
+        currents.append(ie if last else ie[:-1])
+        begin += periods * period
+    time, vdd, ie = (np.concatenate(parts) for parts in (times, supplies, currents))
+    if cut is not None:
+        kept = time <= cut
+        time, vdd, ie = time[kept], vdd[kept], ie[kept]
+    return tone_on + time, vdd, ie
+
+
+def psrr_window_end(frequency):
+    """Time from the first tone's start to the end of this tone's measured periods."""
+    return psrr.tone_start(frequency) + (psrr.SETTLING_PERIODS + psrr.PERIODS) / frequency
 
 
 class PsrrTest(Folder):
-    def write_tones(self, ratios, **record):
-        for frequency, ratio in zip(psrr.TONES, ratios):
-            time, vdd, ie = psrr_record(frequency, ratio, **record)
-            write_wrdata(self.path(f"psrr_f{frequency:.0f}.txt"), ("time", time),
-                         [("vdd", vdd), ("ie", ie)])
+    def write_record(self, ratios=SUPPLY_TONE_DB, **record):
+        time, vdd, ie = psrr_record(ratios, **record)
+        write_wrdata(self.path(psrr.RECORD), ("time", time), [("vdd", vdd), ("ie", ie)])
 
-    def test_known_ratio(self):
-        for frequency, ratio in ((1e6, 36.0), (100e6, 22.5)):
-            with self.subTest(frequency=frequency):
-                time, vdd, ie = psrr_record(frequency, ratio)
-                self.assertAlmostEqual(psrr.ratio_db(time, vdd, ie, frequency), ratio, places=2)
+    def test_known_ratio_of_each_tone(self):
+        for tone_on in (0.0, 40e-6):
+            with self.subTest(tone_on=tone_on):
+                time, vdd, ie = psrr_record(tone_on=tone_on)
+                for frequency, ratio in SUPPLY_TONE_DB.items():
+                    self.assertAlmostEqual(psrr.ratio_db(time, vdd, ie, frequency), ratio, places=2)
+        self.write_record()
+        values, details = psrr.figures(self.folder)
+        self.assertEqual(details, [f"tone {frequency / 1e6:g} MHz: {ratio:.2f} dB"
+                                   for frequency, ratio in SUPPLY_TONE_DB.items()])
+        self.assertAlmostEqual(values["min_db"], 36.0, places=2)
 
-    def test_record_from_tone_start(self):
-        tone_on = 40e-6
-        for frequency in (1e6, 100e6):
-            for periods in (1.0, 2.0):
-                with self.subTest(frequency=frequency, periods=periods):
-                    time, vdd, ie = psrr_record(frequency, 36.0, periods=periods)
-                    length = f"{periods / frequency * 1e9:.4g} ns"
-                    with self.assertRaisesRegex(MeasureError, f"{length} .* 3 needed"):
-                        psrr.ratio_db(tone_on + time, vdd, ie, frequency)
-            with self.subTest(frequency=frequency, periods=3):
-                time, vdd, ie = psrr_record(frequency, 36.0, periods=3.0)
-                self.assertAlmostEqual(psrr.ratio_db(tone_on + time, vdd, ie, frequency), 36.0,
-                                       places=2)
+    def test_deck_plays_the_sequence(self):
+        # The measurement places each window from the deck's order and lengths.
+        with open(os.path.join(ROOT, "benches", "psrr.sp")) as handle:
+            deck = handle.read()
+        tones = dict(re.findall(r"\btone(\d)=(\d+)meg\b", deck))
+        self.assertEqual([float(tones[str(index)]) * 1e6 for index in range(1, 6)],
+                         list(psrr.SEQUENCE))
+        self.assertEqual(re.findall(r"\btone_periods=(\d+)\b", deck),
+                         [str(psrr.SETTLING_PERIODS + psrr.PERIODS)])
+        self.assertEqual(sorted(psrr.SEQUENCE), list(psrr.TONES))
+
+    def test_record_from_first_tone_start(self):
+        for frequency in psrr.SEQUENCE:
+            end = psrr_window_end(frequency)
+            needed = f"{end * 1e9:.4g} ns"
+            with self.subTest(frequency=frequency, cut="inside its window"):
+                cut = end - 0.5 / frequency
+                time, vdd, ie = psrr_record(cut=cut)
+                with self.assertRaisesRegex(
+                        MeasureError, f" {frequency / 1e6:g} MHz tone, {needed} needed"):
+                    psrr.ratio_db(time, vdd, ie, frequency)
+                self.write_record(cut=cut)
+                self.assertFails(psrr, f" {frequency / 1e6:g} MHz tone, {needed} needed")
+            with self.subTest(frequency=frequency, cut="after its window"):
+                time, vdd, ie = psrr_record(cut=end * (1 + 1e-9))
+                self.assertAlmostEqual(psrr.ratio_db(time, vdd, ie, frequency),
+                                       SUPPLY_TONE_DB[frequency], places=2)
 
     def test_lowest_tone(self):
         for ratios in ((31.5, 40, 45, 38, 35), (40, 45, 38, 35, 31.5)):
             with self.subTest(ratios=ratios):
-                self.write_tones(ratios)
+                self.write_record(dict(zip(psrr.TONES, ratios)))
                 values, details = psrr.figures(self.folder)
                 self.assertAlmostEqual(values["min_db"], 31.5, places=2)
                 self.assertEqual(len(details), 5)
+                worst = psrr.TONES[ratios.index(31.5)]
+                self.assertIn(f"tone {worst / 1e6:g} MHz: 31.50 dB", details)
         result = run_command("psrr", self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(parse_figures(result.stdout)["min_db"], 31.5, places=2)
 
     def test_bad_input_fails(self):
-        ratios = (40,) * 5
+        with self.subTest("missing file"):
+            self.assertFails(psrr, "psrr.txt")
         with self.subTest("short record"):
-            self.write_tones(ratios, periods=1.9)
-            self.assertFails(psrr)
+            self.write_record(cut=0.9 * psrr_window_end(psrr.SEQUENCE[-1]))
+            self.assertFails(psrr, "1 MHz tone")
         with self.subTest("few points"):
-            self.write_tones(ratios, count=200)
+            self.write_record(points_per_period=40)
+            self.assertFails(psrr, "points in the 2 periods")
+        with self.subTest("missing vector"):
+            time, vdd, ie = psrr_record()
+            write_wrdata(self.path(psrr.RECORD), ("time", time), [("vdd", vdd)])
             self.assertFails(psrr)
-        self.write_tones(ratios)
+        with self.subTest("complex vector"):
+            write_wrdata(self.path(psrr.RECORD), ("time", time), [("vdd", vdd), ("ie", ie + 0j)])
+            self.assertFails(psrr, "real vectors")
+        self.write_record()
         with self.subTest("garbled"):
-            with open(self.path("psrr_f10000000.txt"), "a") as handle:
+            with open(self.path(psrr.RECORD), "a") as handle:
                 handle.write(" 1e-6 2.2\n")
             self.assertFails(psrr)
-        with self.subTest("missing tone"):
-            os.remove(self.path("psrr_f30000000.txt"))
+        with self.subTest("time going back"):
+            self.write_record()
+            with open(self.path(psrr.RECORD), "a") as handle:
+                handle.write(" 1e-6 2.2 -3e-3\n")
             self.assertFails(psrr)
 
 

@@ -22,7 +22,7 @@ specification = importlib.util.spec_from_file_location("plots", ROOT / "characte
 plots = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plots)
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, psrr  # noqa: E402
 
 READ_ERRORS = (plots.PlotError, MeasureError)
 CORNERS = {"tt": (2.2, 27.0), "ss_cold": (2.0, -40.0), "ff_hot": (2.4, 100.0)}
@@ -30,20 +30,28 @@ TONE_RATIOS_DB = {1e6: 42.0, 3e6: 31.0, 10e6: 35.0, 30e6: 38.0, 100e6: 45.0}
 
 
 def write_psrr(folder, ratios=TONE_RATIOS_DB, periods=3):
-    """Tone records as the psrr bench writes them, from the tone's start, one file per tone."""
+    """The record as the psrr bench writes it: the tones one after another from the first one's
+    start, in the deck's order, periods each."""
     vdd, ripple, current = 2.2, 0.01, 5e-3
-    for frequency, ratio in ratios.items():
-        tone_on = 40e-6
-        time = tone_on + np.arange(periods * 256 + 1) / (256 * frequency)
-        phase = 2 * np.pi * frequency * (time - tone_on)
-        relative = ripple / vdd / 10 ** (ratio / 20)
-        supply = vdd + ripple * np.sin(phase)
+    tone_on = 40e-6
+    times, supplies, emitters = [], [], []
+    begin = tone_on
+    for frequency in psrr.SEQUENCE:
+        local = np.arange(periods * 256) / (256 * frequency)
+        phase = 2 * np.pi * frequency * local
+        relative = ripple / vdd / 10 ** (ratios[frequency] / 20)
+        times.append(begin + local)
+        supplies.append(vdd + ripple * np.sin(phase))
         # the emitter current falls as the supply rises, so its sign must not matter
-        emitter = current * (1 - relative * np.sin(phase))
-        with open(Path(folder) / f"psrr_f{frequency:.0f}.txt", "w") as handle:
-            handle.write(" time vdd ie\n")
-            for row in zip(time, supply, emitter):
-                handle.write(" " + " ".join(f"{value: .12e}" for value in row) + "\n")
+        emitters.append(current * (1 - relative * np.sin(phase)))
+        begin += periods / frequency
+    times.append([begin])
+    supplies.append([vdd])
+    emitters.append([current])
+    with open(Path(folder) / psrr.RECORD, "w") as handle:
+        handle.write(" time vdd ie\n")
+        for row in zip(*(np.concatenate(parts) for parts in (times, supplies, emitters))):
+            handle.write(" " + " ".join(f"{value: .12e}" for value in row) + "\n")
 
 
 class Folder(unittest.TestCase):
@@ -161,9 +169,9 @@ class PsrrTest(Folder):
         np.testing.assert_array_equal(tones, [1e6, 3e6, 10e6, 30e6, 100e6])
         np.testing.assert_allclose(ratios, [42.0, 31.0, 35.0, 38.0, 45.0], atol=0.01)
 
-    def test_missing_tone_fails(self):
+    def test_missing_record_fails(self):
         write_psrr(self.folder)
-        os.remove(self.folder / "psrr_f30000000.txt")
+        os.remove(self.folder / psrr.RECORD)
         with self.assertRaises(READ_ERRORS):
             plots.read_psrr(self.folder)
 
@@ -176,9 +184,9 @@ class PsrrTest(Folder):
                 values = np.where(time < 1 / frequency, first, second) * np.sin(phase)
                 if min(first, second) / max(first, second) < 0.9:
                     with self.assertRaises(plots.PlotError):
-                        plots.steady_tone(time, values, frequency, "record")
+                        plots.steady_tone(time, values, frequency, 0.0, "record")
                 else:
-                    plots.steady_tone(time, values, frequency, "record")
+                    plots.steady_tone(time, values, frequency, 0.0, "record")
 
     def test_short_record_fails(self):
         write_psrr(self.folder, periods=1)
