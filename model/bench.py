@@ -12,9 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from . import lna, parameters
-from .network import GROUND, Network
+from .network import GROUND, Network, NetworkError
 from .netlist import NetlistError, Roles, flatten, value
 from measure import MeasureError
+from measure.sparam import PEAK_SPAN, PEAK_STEP, peak_frequency
 from measure.wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,8 +28,17 @@ OP_TOLERANCE = 5e-3
 CURRENT_TOLERANCE = 0.02
 COIL_Q = 10
 COIL_Q_FREQUENCY = 3.6e9
-# supply lead of the sparam and noise benches
-SUPPLY_LEAD = {"r": 0.5, "l": 1e-9}
+# supply leads of the S-parameter benches, each taken at its worst
+SUPPLY_LEADS = tuple({"r": 0.5, "l": inductance} for inductance in (0.03e-9, 0.1e-9, 0.3e-9, 1e-9))
+# The ramp, bias-feed and supply decks work below 100 MHz, where the lead's inductance is
+# immaterial; they take the longest lead.
+DECK_LEAD = SUPPLY_LEADS[-1]
+SWEEP_POINTS = int(round((PEAK_SPAN[1] - PEAK_SPAN[0]) / PEAK_STEP)) + 1
+KELVIN = 273.15
+# op capacitances of the VBIC device: base-emitter, then base-collector and collector-substrate
+DEVICE_CAPACITANCES = ("cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
+# temperature exponents of the card's resistances, as ngspice names them
+EXPONENTS = {"re": "xre", "rcx": "xrcx", "rbx": "xrbx"}
 ERRORS = (
     re.compile(r"^\s*(error|fatal)", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -104,11 +114,15 @@ def product_top():
     text = (ROOT / "lna" / "lna.spice").read_text()
     coils = {}
     for name in ("lb", "le", "ld", "lsh"):
-        match = re.search(rf"^X{name}\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+srf=(\S+)", text,
+        match = re.search(rf"^X{name}\s+(\S+)\s+(\S+)\s+coil\s+l=(\S+)\s+srf=(\S+)", text,
                           re.MULTILINE | re.IGNORECASE)
         if not match:
             raise BenchError(f"lna.spice: no coil X{name}")
-        inductance, resonance = value(match.group(1)), value(match.group(2))
+        ends = {match.group(1).lower(), match.group(2).lower()}
+        if name == "ld" and ends != {"tank", "vtank"}:
+            raise BenchError(f"lna.spice: Ld runs from {match.group(1)} to {match.group(2)}, "
+                             f"the model takes it from TANK to VTANK")
+        inductance, resonance = value(match.group(3)), value(match.group(4))
         coils[name] = {"l": inductance,
                        "r": 2 * math.pi * COIL_Q_FREQUENCY * inductance / COIL_Q,
                        "c": 1 / ((2 * math.pi * resonance) ** 2 * inductance)}
@@ -119,12 +133,12 @@ def product_top():
     return text, coils, value(emitter.group(1)), value(cascode.group(1))
 
 
-def supplies(copies):
+def supplies(copies, lead=DECK_LEAD):
     lines = []
     for name, band in copies:
         lines += [f"Vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP:g} {{vdd}})",
-                  f"Rlead_{name} supply_{name} lead_{name} {SUPPLY_LEAD['r']:g}",
-                  f"Llead_{name} lead_{name} vdd_{name} {SUPPLY_LEAD['l']:g}",
+                  f"Rlead_{name} supply_{name} lead_{name} {lead['r']:g}",
+                  f"Llead_{name} lead_{name} vdd_{name} {lead['l']:g}",
                   f"Vband_{name} band_drive_{name} 0 {band}",
                   f"Rband_{name} band_drive_{name} band_{name} 1k"]
     return lines
@@ -203,13 +217,39 @@ def transistor_deck(roles, op, env):
             for k in range(len(devices)):
                 device = f"q.xq{tag}_{k}_a.qnpn13g2"
                 model = f"xq{tag}_{k}_a:npn13g2_nx_vbic"
-                for name in ("gm", "gpi", "go", "gx", "ic", "ib"):
+                for name in ("gm", "gpi", "go", "gx", "ic", "ib", *DEVICE_CAPACITANCES):
                     body += [f"let {tag}_{k}_{name} = @{device}[{name}]", f"print {tag}_{k}_{name}"]
-                for name in ("re", "rcx", "rbx", "tf"):
+                for name in ("re", "rcx", "rbx", "tf", "cbco", "tnom", *EXPONENTS.values()):
                     body += [f"let {tag}_{k}_{name} = @{model}[{name}]", f"print {tag}_{k}_{name}"]
                 body += [f"let {tag}_{k}_rsub = @r.xq{tag}_{k}_a.rsub[resistance]",
-                         f"print {tag}_{k}_rsub"]
+                         f"print {tag}_{k}_rsub",
+                         f"let {tag}_{k}_heating = v(xq{tag}_{k}_a.t)", f"print {tag}_{k}_heating"]
     return lines, body, groups
+
+
+def temperature_law(nominal, exponent, kelvin, nominal_celsius):
+    """A VBIC resistance at the device temperature: R (T / TNOM)^X."""
+    return nominal * (kelvin / (nominal_celsius + KELVIN)) ** exponent
+
+
+def device_resistances(figures, tag, k, ambient_celsius):
+    """RE, RCX and RBX of one device at its own temperature, the ambient plus its self-heating.
+
+    ngspice gives the card's values at TNOM; its VBIC scales them with the card's exponents at
+    the temperature of the thermal node.
+    """
+    kelvin = ambient_celsius + KELVIN + figure(figures, f"{tag}_{k}_heating", "transistors")
+    nominal_celsius = figure(figures, f"{tag}_{k}_tnom", "transistors")
+    return {name: temperature_law(figure(figures, f"{tag}_{k}_{name}", "transistors"),
+                                  figure(figures, f"{tag}_{k}_{exponent}", "transistors"),
+                                  kelvin, nominal_celsius)
+            for name, exponent in EXPONENTS.items()}
+
+
+def output_capacitance(figures, tag, count):
+    """Base-collector and collector-substrate capacitance of the devices at their operating point."""
+    return sum(figure(figures, f"{tag}_{k}_{name}", "transistors")
+               for k in range(count) for name in ("cbco", *DEVICE_CAPACITANCES[2:]))
 
 
 def transistors(folder, roles, op, env):
@@ -224,6 +264,7 @@ def transistors(folder, roles, op, env):
                          f"let y{label}_{tag}_im = imag(-i({source}))", f"print y{label}_{tag}_im"]
     figures = run(folder, "transistors", "\n".join(lines + control("transistors", body)))
 
+    ambient = float(env["SIGNOFF_TEMP"])
     result = {}
     for s, frequency in STATES.items():
         result[s] = {}
@@ -234,27 +275,36 @@ def transistors(folder, roles, op, env):
             def total(name):
                 return sum(figure(figures, f"{tag}_{k}_{name}", "transistors") for k in range(count))
 
+            resistances = [device_resistances(figures, tag, k, ambient) for k in range(count)]
+
             def each(name):
-                values = [figure(figures, f"{tag}_{k}_{name}", "transistors") for k in range(count)]
-                return 1 / sum(1 / v for v in values)
+                return 1 / sum(1 / device[name] for device in resistances)
 
             fixed = {"gm": total("gm"), "gpi": total("gpi"), "go": total("go"),
                      "ic": total("ic"), "ib": total("ib"), "re": each("re"), "rc": each("rcx"),
-                     "rsub": each("rsub"), "rb": base_resistance(figures, tag, count),
+                     "rsub": 1 / sum(1 / figure(figures, f"{tag}_{k}_rsub", "transistors")
+                                     for k in range(count)),
+                     "rb": base_resistance(figures, tag, resistances),
                      "tf": figure(figures, f"{tag}_0_tf", "transistors")}
             measured = np.array([[complex(figure(figures, f"y{a}{b}_{tag}_re", "transistors"),
                                           figure(figures, f"y{a}{b}_{tag}_im", "transistors"))
                                   for b in "12"] for a in "12"])
-            result[s][group] = fit_hybrid_pi(fixed, measured, frequency)
+            # The hybrid-pi puts all of Cmu at the inner base, so a fit of the common-emitter
+            # Y22 takes Q2's output capacitance far too small for the cascode, where Q2's
+            # emitter is fed from Q1's collector.
+            output = output_capacitance(figures, tag, count) if group == "q2" else None
+            result[s][group] = fit_hybrid_pi(fixed, measured, frequency, output)
+            result[s][group]["c_out"] = output_capacitance(figures, tag, count)
+            result[s][group]["heating"] = max(figure(figures, f"{tag}_{k}_heating", "transistors")
+                                              for k in range(count))
     return result
 
 
-def base_resistance(figures, tag, count):
+def base_resistance(figures, tag, resistances):
     """Extrinsic base resistance plus the intrinsic one at its operating point (1/gx), in parallel."""
     conductance = 0.0
-    for k in range(count):
-        conductance += 1 / (figure(figures, f"{tag}_{k}_rbx", "transistors")
-                            + 1 / figure(figures, f"{tag}_{k}_gx", "transistors"))
+    for k, device in enumerate(resistances):
+        conductance += 1 / (device["rbx"] + 1 / figure(figures, f"{tag}_{k}_gx", "transistors"))
     return 1 / conductance
 
 
@@ -268,31 +318,40 @@ def hybrid_pi_y(transistor, frequency):
     return np.linalg.inv(impedance)
 
 
-def fit_hybrid_pi(fixed, measured, frequency, iterations=50):
+def fit_hybrid_pi(fixed, measured, frequency, output=None, iterations=50):
     """Cpi, Cmu and Ccs that give the simulated Im Y11, Im Y12 and Im Y22.
 
     Ccs closes the output admittance. It may come out slightly negative, because the device
     splits its base-collector capacitance between the inner and outer base and the hybrid-pi
-    puts all of it at the inner base.
+    puts all of it at the inner base. Given the output capacitance, Cpi and Cmu are fitted to
+    Im Y11 and Im Y12 alone, which Ccs does not touch with the collector held, and Ccs is the
+    rest of the output capacitance.
     """
     omega = 2 * math.pi * frequency
     names = ("cpi", "cmu", "ccs")
     target = np.array([measured[0, 0].imag, measured[0, 1].imag, measured[1, 1].imag])
+    used = 3 if output is None else 2
+
+    def complete(values):
+        values = list(values)
+        if output is not None:
+            values.append(output - values[1])
+        return dict(fixed, **dict(zip(names, values)))
 
     def residual(values):
-        transistor = dict(fixed, **dict(zip(names, values)))
-        y = hybrid_pi_y(transistor, frequency)
-        return (np.array([y[0, 0].imag, y[0, 1].imag, y[1, 1].imag]) - target) / np.abs(target)
+        y = hybrid_pi_y(complete(values), frequency)
+        found = np.array([y[0, 0].imag, y[0, 1].imag, y[1, 1].imag])
+        return ((found - target) / np.abs(target))[:used]
 
     values = np.array([measured[0, 0].imag / omega, -measured[0, 1].imag / omega,
-                       0.1 * measured[1, 1].imag / omega])
+                       0.1 * measured[1, 1].imag / omega])[:used]
     error = residual(values)
     for _ in range(iterations):
         if np.max(np.abs(error)) < 1e-9:
             break
-        jacobian = np.empty((3, 3))
-        for k in range(3):
-            step = np.zeros(3)
+        jacobian = np.empty((used, used))
+        for k in range(used):
+            step = np.zeros(used)
             step[k] = 1e-6 * abs(values[k])
             jacobian[:, k] = (residual(values + step) - error) / step[k]
         try:
@@ -304,69 +363,110 @@ def fit_hybrid_pi(fixed, measured, frequency, iterations=50):
         error = residual(values)
     if np.max(np.abs(error)) > 1e-6:
         raise BenchError(f"hybrid-pi fit missed the simulated Y by {np.max(np.abs(error)):.2%}")
-    transistor = dict(fixed, **dict(zip(names, values)))
+    transistor = complete(values)
+    if output is not None and transistor["ccs"] < 0:
+        raise BenchError(f"output capacitance {output * 1e15:.2f} fF is below the fitted Cmu "
+                         f"{transistor['cmu'] * 1e15:.2f} fF")
     y = hybrid_pi_y(transistor, frequency)
     transistor["y21_error"] = abs(y[1, 0] / measured[1, 0] - 1)
     transistor["y11_real_error"] = abs(y[0, 0].real / measured[0, 0].real - 1)
     return transistor
 
 
-# 3. Passives of the signal path and the bank
+# 3. Passives of the signal path, the bank and the supply network
+
+def two_port(name, devices, net, dc="0", wiring=()):
+    """Two copies of the devices, driven at port 1 in copy a and at port 2 in copy b.
+
+    net(copy, name) gives the deck's net for each device net: port1 and port2 become the
+    driven nodes of the copy.
+    """
+    lines = []
+    for port in ("a", "b"):
+        lines += [f"V{name}_{port}1 {name}_{port}1 0 dc {dc} ac {1 if port == 'a' else 0}",
+                  f"V{name}_{port}2 {name}_{port}2 0 dc {dc} ac {1 if port == 'b' else 0}"]
+
+        def mapped(n, port=port):
+            found = net(port, n)
+            return {"port1": f"{name}_{port}1", "port2": f"{name}_{port}2"}.get(found, found)
+
+        for k, device in enumerate(devices):
+            lines.append(device.line([mapped(n) for n in device.nets], name=f"X{name}{port}{k}"))
+        for k, device in enumerate(wiring):
+            lines.append(f"C{name}{port}{k} {mapped(device.nets[0])} {mapped(device.nets[1])} "
+                         f"{device.parameters[0]}")
+    body = []
+    for label, source in (("11", f"v{name}_a1"), ("21", f"v{name}_a2"), ("12", f"v{name}_b1"),
+                          ("22", f"v{name}_b2")):
+        body += [f"let {name}{label}_re = real(-i({source}))", f"print {name}{label}_re",
+                 f"let {name}{label}_im = imag(-i({source}))", f"print {name}{label}_im"]
+    return lines, body
+
 
 def passive_deck(roles, env, frequency, gate):
     lines = header(f"Model bench: passives at {frequency / 1e9:g} GHz", env)
     lines += [f"Vgate gate 0 dc {gate}", "Vvdd vdd 0 dc {vdd}"]
     body = []
     one_port = {"cin": roles.cin, "cex": roles.cex, "cs": roles.cs, "r_stop": roles.r_stop,
-                "feed": roles.bias_feed, "decoupling": roles.decoupling + roles.rail_feed}
+                "feed": roles.bias_feed, "decoupling": roles.decoupling}
     for name, devices in one_port.items():
         lines.append(f"V{name} {name}_a 0 dc 0 ac 1")
         for k, device in enumerate(devices):
             near, far = device.nets[:2]
             keep = {"cin": "in", "cex": "bias", "cs": "tank", "r_stop": "casc", "feed": "bias",
-                    "decoupling": "vdd"}[name]
+                    "decoupling": "vtank"}[name]
             a, b = (f"{name}_a", "0") if near == keep else ("0", f"{name}_a")
             lines.append(device.line([a, b, *(["0"] * (len(device.nets) - 2))],
                                      name=f"X{name}{k}"))
         body += [f"let {name}_re = real(-i(v{name}))", f"print {name}_re",
                  f"let {name}_im = imag(-i(v{name}))", f"print {name}_im"]
 
-    # feedback resistor as a two-port
-    for port in ("a", "b"):
-        lines += [f"Vrfb_{port}1 rfb_{port}1 0 dc 0 ac {1 if port == 'a' else 0}",
-                  f"Vrfb_{port}2 rfb_{port}2 0 dc 0 ac {1 if port == 'b' else 0}"]
-        for k, device in enumerate(roles.rfb):
-            nets = [f"rfb_{port}1" if n == "out" else f"rfb_{port}2" if n == "in" else "0"
-                    for n in device.nets]
-            lines.append(device.line(nets, name=f"Xrfb{port}{k}"))
-    for label, source in (("11", "vrfb_a1"), ("21", "vrfb_a2"), ("12", "vrfb_b1"), ("22", "vrfb_b2")):
-        body += [f"let rfb{label}_re = real(-i({source}))", f"print rfb{label}_re",
-                 f"let rfb{label}_im = imag(-i({source}))", f"print rfb{label}_im"]
+    # rail filter: its series resistor and the gate capacitance behind it, biased at the supply
+    lines.append("Vrail rail_a 0 dc {vdd} ac 1")
+    for k, device in enumerate(roles.rail_feed + roles.rail_shunt):
+        nets = ["rail_a" if n == "vdd" else "rail_b" if n in roles.rail_nets else "0"
+                for n in device.nets]
+        lines.append(device.line(nets, name=f"Xrail{k}"))
+    body += ["let rail_re = real(-i(vrail))", "print rail_re",
+             "let rail_im = imag(-i(vrail))", "print rail_im"]
 
-    # the bank with its extracted wiring, switch gates and VDD held
+    # feedback resistor and tank feed as two-ports
+    for name, devices, ends, dc in (("rfb", roles.rfb, ("out", "in"), "0"),
+                                    ("tank_feed", roles.tank_feed, ("vdd", "vtank"), "{vdd}")):
+        def net(port, n, ends=ends):
+            return "port1" if n == ends[0] else "port2" if n == ends[1] else "0"
+
+        extra, prints = two_port(name, devices, net, dc)
+        lines += extra
+        body += prints
+
+    # the bank with its extracted wiring between TANK and VTANK, switch gates held
     gates = set(roles.switch_gates())
 
-    def bank_net(net):
-        if net == "tank":
-            return "bank_tank"
-        if net in gates:
+    def bank_net(port, n):
+        if n == "tank":
+            return "port1"
+        if n == "vtank":
+            return "port2"
+        if n in gates:
             return "gate"
-        if net in ("vss", "0"):
+        if n in ("vss", "0"):
             return "0"
-        if net == "vdd":
+        if n == "vdd":
             return "vdd"
-        return f"bank_{net}"
+        return f"bank_{port}_{n}"
 
-    lines.append("Vbank bank_tank 0 dc {vdd} ac 1")
-    for k, device in enumerate(roles.bank):
-        lines.append(device.line([bank_net(n) for n in device.nets], name=f"Xbank{k}"))
     _, _, wiring = roles.wiring()
-    for k, device in enumerate(wiring):
-        lines.append(f"Cbank{k} {bank_net(device.nets[0])} {bank_net(device.nets[1])} "
-                     f"{device.parameters[0]}")
-    body += ["let bank_re = real(-i(vbank))", "print bank_re",
-             "let bank_im = imag(-i(vbank))", "print bank_im"]
-    return lines, [f"ac lin 1 {frequency:.6e} {frequency:.6e}", *body]
+    extra, prints = two_port("bank", roles.bank, bank_net, "{vdd}", wiring)
+    return lines + extra, [f"ac lin 1 {frequency:.6e} {frequency:.6e}", *body, *prints]
+
+
+def series_capacitor(admittance, omega, name):
+    """C and its series R from one admittance."""
+    impedance = 1 / admittance
+    if impedance.imag >= 0:
+        raise BenchError(f"{name} is not capacitive: {impedance:.4g} ohm")
+    return {"c": -1 / (omega * impedance.imag), "r": max(impedance.real, 1e-3)}
 
 
 def passives(folder, roles, env):
@@ -382,9 +482,8 @@ def passives(folder, roles, env):
 
         omega = 2 * math.pi * frequency
         element = {}
-        for cap in ("cin", "cex", "cs"):
-            impedance = 1 / y(cap)
-            element[cap] = {"c": -1 / (omega * impedance.imag), "r": max(impedance.real, 1e-3)}
+        for cap in ("cin", "cex", "cs", "decoupling", "rail"):
+            element[cap] = series_capacitor(y(cap), omega, cap)
         element["r_stop"] = (1 / y("r_stop")).real
         feed = y("feed")
         element["feed_rf"] = {"g": feed.real, "c": feed.imag / omega}
@@ -392,9 +491,15 @@ def passives(folder, roles, env):
         series = -y12
         element["rfb"] = {"r": 1 / series.real, "c_parallel": series.imag / omega,
                           "c_out": (y11 + y12).imag / omega, "c_in": (y22 + y21).imag / omega}
-        for name in ("bank", "decoupling"):
-            admittance = y(name)
-            element[name] = {"g": admittance.real, "c": admittance.imag / omega}
+        y11, y21, y12, y22 = (y(f"tank_feed{label}") for label in ("11", "21", "12", "22"))
+        series = -y12
+        element["tank_feed"] = {"r": 1 / series.real, "c_parallel": series.imag / omega,
+                                "c_vdd": (y11 + y12).imag / omega,
+                                "c_vtank": (y22 + y21).imag / omega}
+        y11, y21, y12, y22 = (y(f"bank{label}") for label in ("11", "21", "12", "22"))
+        element["bank"] = {}
+        for part, admittance in (("tank", y11 + y12), ("vtank", y22 + y21), ("across", -y12)):
+            element["bank"][part] = {"g": admittance.real, "c": admittance.imag / omega}
         result[s] = element
     return result
 
@@ -414,7 +519,8 @@ def probe_netlists(folder, env, top_text):
                  flags=re.MULTILINE | re.IGNORECASE)
     top, count = re.subn(r"^(\.subckt\s+lna_bias_port\s+RFIN\s+RFOUT\s+BAND\s+VDD\s+VSS)",
                          r"\1 BIASPORT", top, flags=re.MULTILINE | re.IGNORECASE)
-    top, count_core = re.subn(r"^(Xcore\s+IN\s+EMIT\s+TANK\s+RFOUT\s+BAND\s+VDD\s+VSS\s+CGND)\s+lna_core",
+    top, count_core = re.subn(r"^(Xcore\s+IN\s+EMIT\s+TANK\s+RFOUT\s+BAND\s+VDD\s+VSS\s+CGND\s+VTANK)"
+                              r"\s+lna_core",
                               r"\1 BIASPORT lna_core", top, flags=re.MULTILINE | re.IGNORECASE)
     if count != 1 or count_core != 1:
         raise BenchError("lna.spice: the lna and Xcore lines are not as expected")
@@ -445,7 +551,7 @@ def bias_feed_at_spacing(folder, env, op, top_text):
 
 def deembed_bias_feed(params, state_name, measured):
     """Admittance of the bias feed alone: the total at BIAS less the model's other branches."""
-    network = lna.build(params, state_name, SPACING, feed=0j)
+    network = lna.build(params, state_name, SPACING, DECK_LEAD, feed=0j)
     rest = 1 / network.transfer(GROUND, "bias", "bias")
     return 1 / measured - rest
 
@@ -455,8 +561,8 @@ def deembed_bias_feed(params, state_name, measured):
 def supply_transfers(folder, env, op):
     lines = header("Model bench: supply ripple to the bias nodes, band low", env)
     lines += [f".include {ROOT / 'lna' / 'lna.spice'}", "",
-              "Vsupply supply 0 dc {vdd} ac 1", f"Rlead supply lead {SUPPLY_LEAD['r']:g}",
-              f"Llead lead pin {SUPPLY_LEAD['l']:g}",
+              "Vsupply supply 0 dc {vdd} ac 1", f"Rlead supply lead {DECK_LEAD['r']:g}",
+              f"Llead lead pin {DECK_LEAD['l']:g}",
               "Vband band_drive 0 0", "Rband band_drive band 1k",
               "Xlow rfin rfout band pin 0 lna", "Rsource rfin 0 50", "Rload rfout 0 50"]
     body = op_prints(["low"])
@@ -481,30 +587,127 @@ def supply_transfers(folder, env, op):
     return result
 
 
-# 6. Transistor S21 of the same netlist
+# 6. Transistor S21 of the same netlist, both band states at every supply lead
+
+def copies():
+    """(copy, band state, lead index) of the S21 deck."""
+    return [(f"{s}{k}", s, k) for s in STATES for k in range(len(SUPPLY_LEADS))]
+
+
+def sweep_frequencies():
+    return np.linspace(PEAK_SPAN[0], PEAK_SPAN[1], SWEEP_POINTS)
+
+
+def transistor_s21_deck(env):
+    """Every copy driven by 1 V behind 50 ohm into 50 ohm, so S21 = 2 V(out) in one AC run."""
+    lines = header("Model bench: transistor S21, both band states at each supply lead", env)
+    lines += [f".include {ROOT / 'lna' / 'lna.spice'}", ""]
+    for name, s, k in copies():
+        lines += [line.replace(f"pwl(0 0 {RAMP:g} {{vdd}})", "{vdd}")
+                  for line in supplies([(name, BAND[s])], SUPPLY_LEADS[k])]
+        lines += [f"X{name} rfin_{name} rfout_{name} band_{name} vdd_{name} 0 lna",
+                  f"Vsource_{name} emf_{name} 0 dc 0 ac 1",
+                  f"Rsource_{name} emf_{name} rfin_{name} 50",
+                  f"Rload_{name} rfout_{name} 0 50"]
+    names = [name for name, _, _ in copies()]
+    body = op_prints(names)
+    body += [f"ac lin {SWEEP_POINTS} {PEAK_SPAN[0]:.6e} {PEAK_SPAN[1]:.6e}",
+             "set wr_singlescale", "set wr_vecnames"]
+    body += [f"let s21_{name} = 2 * v(rfout_{name})" for name in names]
+    body += ["wrdata s21.txt " + " ".join(f"s21_{name}" for name in names)]
+    return lines, body
+
 
 def transistor_s21(folder, env, op):
-    lines = header("Model bench: transistor S21 at the band centres", env)
-    lines += [f".include {ROOT / 'lna' / 'lna.spice'}", ""]
-    lines += [line.replace(f"pwl(0 0 {RAMP:g} {{vdd}})", "{vdd}")
-              for line in supplies([(s, BAND[s]) for s in STATES])]
-    port = 1
-    for s in STATES:
-        lines += [f"X{s} rfin_{s} rfout_{s} band_{s} vdd_{s} 0 lna",
-                  f"Vport{port} rfin_{s} 0 dc 0 ac 1 portnum {port} z0 50",
-                  f"Vport{port + 1} rfout_{s} 0 dc 0 ac 0 portnum {port + 1} z0 50"]
-        port += 2
-    body = op_prints(STATES)
-    for s, parameter in (("low", "S_2_1"), ("high", "S_4_3")):
-        frequency = STATES[s]
-        body += [f"sp lin 1 {frequency:.6e} {frequency:.6e}",
-                 f"let s21_{s}_re = real({parameter})", f"print s21_{s}_re",
-                 f"let s21_{s}_im = imag({parameter})", f"print s21_{s}_im"]
+    lines, body = transistor_s21_deck(env)
     figures = run(folder, "sparam", "\n".join(lines + control("sparam", body)))
-    check_operating_point(op, figures, "sparam", STATES)
-    return {s: 20 * math.log10(abs(complex(figure(figures, f"s21_{s}_re", "sparam"),
-                                           figure(figures, f"s21_{s}_im", "sparam"))))
-            for s in STATES}
+    check_operating_point({name: op[s] for name, s, _ in copies()}, figures, "sparam",
+                          [name for name, _, _ in copies()])
+    names = [f"s21_{name}" for name, _, _ in copies()]
+    try:
+        data = read(folder / "s21.txt", names, scale="frequency")
+    except MeasureError as error:
+        raise BenchError(f"sparam: {error}") from None
+    frequency = data["frequency"]
+    if frequency.size != SWEEP_POINTS or np.max(np.abs(frequency - sweep_frequencies())) > 1.0:
+        raise BenchError(f"sparam: the sweep is not {SWEEP_POINTS} points from "
+                         f"{PEAK_SPAN[0] / 1e9:g} to {PEAK_SPAN[1] / 1e9:g} GHz")
+    result = {s: [None] * len(SUPPLY_LEADS) for s in STATES}
+    for name, s, k in copies():
+        if not np.iscomplexobj(data[f"s21_{name}"]):
+            raise BenchError(f"sparam: s21_{name} is real, expected real and imaginary columns")
+        result[s][k] = data[f"s21_{name}"]
+    return frequency, result
+
+
+# 7. The model against the transistors at each lead
+
+def centre_index(frequency, centre):
+    index = int(np.argmin(np.abs(frequency - centre)))
+    if abs(frequency[index] - centre) > 1.0:
+        raise BenchError(f"the sweep has no point at {centre / 1e9:g} GHz")
+    return index
+
+
+def peak(frequency, s21, label):
+    try:
+        return peak_frequency(frequency, s21, label)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def compare(params, frequency, transistor, k):
+    """Model and transistor figures of both band states at supply lead k."""
+    lead = params["supply_leads"][k]
+    model = lna.lead_figures(params, lead)
+    row = {"lead": lead}
+    for s in STATES:
+        tag = TAGS[s]
+        swept = lna.s21_sweep(params, s, lead, frequency)
+        measured = transistor[s][k]
+        index = centre_index(frequency, STATES[s])
+        model_peak = peak(frequency, swept, f"model S21, band {s}, lead {lead['l'] * 1e9:g} nH")
+        transistor_peak = peak(frequency, measured,
+                               f"transistor S21, band {s}, lead {lead['l'] * 1e9:g} nH")
+        row.update({
+            f"model_gain_{tag}_db": model[f"gain_{tag}_db"],
+            f"transistor_s21_{tag}_db": 20 * math.log10(abs(measured[index])),
+            f"model_peak_{s}_hz": model_peak,
+            f"transistor_peak_{s}_hz": transistor_peak,
+            f"iip3_{tag}_dbm": model[f"iip3_{tag}_dbm"],
+            f"nf_{tag}_db": model[f"nf_{tag}_db"],
+        })
+        row[f"gain_err_{tag}_db"] = abs(row[f"model_gain_{tag}_db"]
+                                        - row[f"transistor_s21_{tag}_db"])
+        row[f"peak_err_{s}_pct"] = 100 * abs(model_peak / transistor_peak - 1)
+    return row
+
+
+# the figure of each name that the worst lead gives
+WORST = {"iip3_3p5_dbm": min, "iip3_3p7_dbm": min, "gain_err_3p5_db": max,
+         "gain_err_3p7_db": max, "peak_err_low_pct": max, "peak_err_high_pct": max,
+         "nf_3p5_db": max, "nf_3p7_db": max}
+
+
+def worst_over_leads(rows):
+    if not rows:
+        raise BenchError("no supply lead was compared")
+    return {name: pick(row[name] for row in rows) for name, pick in WORST.items()}
+
+
+def lead_lines(row):
+    lead = row["lead"]
+    lines = []
+    for s in STATES:
+        tag = TAGS[s]
+        lines.append(
+            f"lead {lead['l'] * 1e9:g} nH and {lead['r']:g} ohm, band {s}: gain model "
+            f"{row[f'model_gain_{tag}_db']:.3f} dB, transistor {row[f'transistor_s21_{tag}_db']:.3f} dB "
+            f"(off by {row[f'gain_err_{tag}_db']:.3f} dB); S21 peak model "
+            f"{row[f'model_peak_{s}_hz'] / 1e9:.4f} GHz, transistor "
+            f"{row[f'transistor_peak_{s}_hz'] / 1e9:.4f} GHz (off by {row[f'peak_err_{s}_pct']:.3f} %); "
+            f"IIP3 {row[f'iip3_{tag}_dbm']:.2f} dBm; NF {row[f'nf_{tag}_db']:.3f} dB")
+    return lines
 
 
 # Whole bench
@@ -542,7 +745,7 @@ def extract(folder, env):
         "cascode_base_return": cascode_return,
         "frequency_hz": dict(STATES),
         "coils": coils,
-        "supply_lead": dict(SUPPLY_LEAD),
+        "supply_leads": [dict(lead) for lead in SUPPLY_LEADS],
         "states": {},
     }
     for s in STATES:
@@ -552,7 +755,8 @@ def extract(folder, env):
             "q2": {k: v for k, v in devices[s]["q2"].items() if k in parameters.TRANSISTOR},
             "cin": element["cin"], "cex": element["cex"], "cs": element["cs"],
             "rfb": element["rfb"], "r_stop": element["r_stop"], "bank": element["bank"],
-            "decoupling": element["decoupling"],
+            "decoupling": element["decoupling"], "tank_feed": element["tank_feed"],
+            "rail": element["rail"],
             "bias_feed": {"spacing_hz": SPACING, "spacing_admittance": [0.0, 0.0],
                           "rf": element["feed_rf"]},
             "wiring": {"ground": ground, "coupling": coupling},
@@ -563,9 +767,20 @@ def extract(folder, env):
         params["states"][s]["bias_feed"]["spacing_admittance"] = [admittance.real, admittance.imag]
 
     params["supply"] = {"vdd": op["low"]["pin"], "emitter_current": op["low"]["ie"],
-                        "tones": supply_transfers(folder, env, op)}
-    s21 = transistor_s21(folder, env, op)
-    return params, s21, devices
+                        "lead": dict(DECK_LEAD), "tones": supply_transfers(folder, env, op)}
+    frequency, s21 = transistor_s21(folder, env, op)
+    return params, (frequency, s21), devices
+
+
+def device_line(s, name, transistor):
+    return (f"band {s}: {name.upper()} gm {transistor['gm'] * 1e3:.1f} mS, rb {transistor['rb']:.2f} "
+            f"ohm, re {transistor['re']:.3f} ohm, rc {transistor['rc']:.3f} ohm, Cpi "
+            f"{transistor['cpi'] * 1e15:.0f} fF, Cmu {transistor['cmu'] * 1e15:.1f} fF, Ccs "
+            f"{transistor['ccs'] * 1e15:.1f} fF, output capacitance at the operating point "
+            f"{transistor['c_out'] * 1e15:.1f} fF, beta {transistor['gm'] / transistor['gpi']:.0f}, "
+            f"Ic {transistor['ic'] * 1e3:.3f} mA, self-heating up to {transistor['heating']:.1f} K, "
+            f"hybrid-pi Y21 off by {transistor['y21_error']:.2%}, Re Y11 by "
+            f"{transistor['y11_real_error']:.2%}")
 
 
 def main():
@@ -574,30 +789,27 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         shutil.copy(Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        params, s21, devices = extract(folder, env)
+        params, (frequency, s21), devices = extract(folder, env)
         path = folder / "model_parameters.json"
         parameters.save(params, path)
         params = parameters.load(path)
-        figures = lna.summary(params)
-    except (BenchError, parameters.ParameterError, OSError, ValueError) as error:
+        rows = [compare(params, frequency, s21, k) for k in range(len(params["supply_leads"]))]
+        worst = worst_over_leads(rows)
+        rejection = min(lna.supply_rejection(params).values())
+    except (BenchError, parameters.ParameterError, NetworkError, OSError, ValueError) as error:
         sys.stderr.write(f"model bench: {error}\n")
         print(f"model bench failed: {error}")
         return 1
 
     for s in STATES:
-        tag = TAGS[s]
-        q1 = devices[s]["q1"]
-        print(f"band {s}: Q1 gm {q1['gm'] * 1e3:.1f} mS, rb {q1['rb']:.2f} ohm, re {q1['re']:.2f} ohm, "
-              f"Cpi {q1['cpi'] * 1e15:.0f} fF, Cmu {q1['cmu'] * 1e15:.1f} fF, beta "
-              f"{q1['gm'] / q1['gpi']:.0f}, Ic {q1['ic'] * 1e3:.3f} mA, hybrid-pi Y21 off by "
-              f"{q1['y21_error']:.2%}, Re Y11 by {q1['y11_real_error']:.2%}")
-        model_gain = figures[f"gain_{tag}_db"]
-        print(f"model_gain_{tag}_db = {model_gain:.4f}")
-        print(f"transistor_s21_{tag}_db = {s21[s]:.4f}")
-        print(f"gain_err_{tag}_db = {abs(model_gain - s21[s]):.4f}")
-        print(f"iip3_{tag}_dbm = {figures[f'iip3_{tag}_dbm']:.4f}")
-        print(f"nf_{tag}_db = {figures[f'nf_{tag}_db']:.4f}")
-    print(f"supply_rejection_db = {figures['supply_rejection_db']:.4f}")
+        for name in ("q1", "q2"):
+            print(device_line(s, name, devices[s][name]))
+    for row in rows:
+        for line in lead_lines(row):
+            print(line)
+    for name, number in worst.items():
+        print(f"{name} = {number:.4f}")
+    print(f"supply_rejection_db = {rejection:.4f}")
     return 0
 
 

@@ -9,7 +9,7 @@ from .volterra import Stage, exponential_series, iip3_dbm
 
 STATES = ("low", "high")
 NODES = ("rfin", "in", "bias", "b1", "e1", "emit", "c1i", "c1", "casc", "b2", "b2i", "e2i",
-         "c2i", "tank", "vdd", "out")
+         "c2i", "tank", "vtank", "vdd", "out")
 # a forced node voltage is a node tied to a source through this admittance
 FORCING = 1e6
 
@@ -65,8 +65,14 @@ def bias_feed(state, frequency):
 
 # Network
 
-def build(params, state_name, frequency, temperature=None, feed=None):
-    """The whole LNA at one frequency, with every noise source, for one band state."""
+def tank_feed(element, omega):
+    """Series admittance of the tank feed resistor, its parallel capacitance included."""
+    return 1 / element["r"] + 1j * omega * element["c_parallel"]
+
+
+def build(params, state_name, frequency, lead, temperature=None, feed=None):
+    """The whole LNA at one frequency, with every noise source, for one band state and one
+    supply lead."""
     state = params["states"][state_name]
     omega = 2 * math.pi * frequency
     kelvin = params["temperature_c"] + 273.15 if temperature is None else temperature
@@ -99,14 +105,22 @@ def build(params, state_name, frequency, temperature=None, feed=None):
     network.impedance("casc", GROUND, 1j * omega * params["cascode_base_return"])
 
     # tank and output match
-    network.admittance("tank", "vdd", coil(coils["ld"], omega))
-    network.admittance("tank", GROUND, parallel(state["bank"], omega))
+    network.admittance("tank", "vtank", coil(coils["ld"], omega))
+    bank = state["bank"]
+    network.admittance("tank", GROUND, parallel(bank["tank"], omega))
+    network.admittance("vtank", GROUND, parallel(bank["vtank"], omega))
+    network.admittance("tank", "vtank", parallel(bank["across"], omega))
     network.admittance("tank", "out", capacitor(state["cs"], omega))
     network.admittance("out", GROUND, coil(coils["lsh"], omega))
 
-    # core decoupling and the bench's supply lead
-    network.admittance("vdd", GROUND, parallel(state["decoupling"], omega))
-    network.admittance("vdd", GROUND, series(params["supply_lead"], omega))
+    # tank decoupling, tank feed, rail filter and the bench's supply lead
+    network.admittance("vtank", GROUND, capacitor(state["decoupling"], omega))
+    feed_resistor = state["tank_feed"]
+    network.admittance("vdd", "vtank", tank_feed(feed_resistor, omega))
+    network.admittance("vdd", GROUND, 1j * omega * feed_resistor["c_vdd"])
+    network.admittance("vtank", GROUND, 1j * omega * feed_resistor["c_vtank"])
+    network.admittance("vdd", GROUND, capacitor(state["rail"], omega))
+    network.admittance("vdd", GROUND, series(lead, omega))
 
     # extracted wiring
     for node, value in state["wiring"]["ground"].items():
@@ -115,21 +129,26 @@ def build(params, state_name, frequency, temperature=None, feed=None):
         a, b = pair.split("|")
         network.admittance(a, b, 1j * omega * value)
 
-    add_noise(network, params, state, omega, kelvin, frequency, feed)
+    add_noise(network, params, state, omega, kelvin, frequency, lead, feed)
     return network
 
 
-def add_noise(network, params, state, omega, kelvin, frequency, feed):
+def add_noise(network, params, state, omega, kelvin, frequency, lead, feed):
     coils = params["coils"]
-    for name, a, b in (("lb", "rfin", "in"), ("ld", "tank", "vdd"), ("lsh", "out", GROUND)):
+    for name, a, b in (("lb", "rfin", "in"), ("ld", "tank", "vtank"), ("lsh", "out", GROUND)):
         network.thermal(a, b, coil(coils[name], omega), kelvin, f"coil {name}")
     network.thermal("emit", GROUND, emitter_path(params, omega), kelvin, "coil le")
     network.thermal("out", "in", 1 / state["rfb"]["r"], kelvin, "feedback resistor")
     network.thermal("bias", GROUND, bias_feed(state, frequency) if feed is None else feed,
                     kelvin, "bias feed")
-    network.thermal("tank", GROUND, parallel(state["bank"], omega), kelvin, "tank bank")
-    network.thermal("vdd", GROUND, parallel(state["decoupling"], omega), kelvin, "decoupling")
-    network.thermal("vdd", GROUND, series(params["supply_lead"], omega), kelvin, "supply lead")
+    bank = state["bank"]
+    network.thermal("tank", GROUND, parallel(bank["tank"], omega), kelvin, "tank bank")
+    network.thermal("vtank", GROUND, parallel(bank["vtank"], omega), kelvin, "tank bank supply")
+    network.thermal("tank", "vtank", parallel(bank["across"], omega), kelvin, "tank bank across")
+    network.thermal("vtank", GROUND, capacitor(state["decoupling"], omega), kelvin, "decoupling")
+    network.thermal("vdd", "vtank", tank_feed(state["tank_feed"], omega), kelvin, "tank feed")
+    network.thermal("vdd", GROUND, capacitor(state["rail"], omega), kelvin, "rail filter")
+    network.thermal("vdd", GROUND, series(lead, omega), kelvin, "supply lead")
     network.thermal("casc", "b2", 1 / state["r_stop"], kelvin, "q2 base stopper")
     for name, nodes in (("q1", ("bias", "b1", "e1", "emit", "c1i")),
                         ("q2", ("b2", "b2i", "e2i", "c1", "c2i"))):
@@ -154,24 +173,28 @@ def norton(params):
     return 1 / params["source_resistance"]
 
 
-def s21(params, state_name, frequency=None):
+def s21(params, state_name, lead, frequency=None):
     frequency = centre(params, state_name) if frequency is None else frequency
-    network = build(params, state_name, frequency)
+    network = build(params, state_name, frequency, lead)
     out = network.transfer(GROUND, "rfin", "out") * norton(params)
     return 2 * out
 
 
-def gain_db(params, state_name):
-    return 20 * math.log10(abs(s21(params, state_name)))
+def s21_sweep(params, state_name, lead, frequencies):
+    return np.array([s21(params, state_name, lead, frequency) for frequency in frequencies])
 
 
-def noise_contributions(params, state_name, frequency=None):
+def gain_db(params, state_name, lead):
+    return 20 * math.log10(abs(s21(params, state_name, lead)))
+
+
+def noise_contributions(params, state_name, lead, frequency=None):
     frequency = centre(params, state_name) if frequency is None else frequency
-    return build(params, state_name, frequency).output_noise("out")
+    return build(params, state_name, frequency, lead).output_noise("out")
 
 
-def noise_figure(params, state_name, frequency=None):
-    return noise_figure_db(noise_contributions(params, state_name, frequency), "source")
+def noise_figure(params, state_name, lead, frequency=None):
+    return noise_figure_db(noise_contributions(params, state_name, lead, frequency), "source")
 
 
 def slope_voltage(transistor):
@@ -188,14 +211,14 @@ def q1_sources(params, state_name, frequency):
     return [("c1i", "e1", collector), ("b1", "e1", base), ("b1", "e1", charge)]
 
 
-def iip3(params, state_name, spacing=None):
+def iip3(params, state_name, lead, spacing=None):
     """IIP3 in dBm: the lower side and both sides."""
     state = params["states"][state_name]
     spacing = state["bias_feed"]["spacing_hz"] if spacing is None else spacing
     f1 = centre(params, state_name)
 
     def stage(frequency):
-        network = build(params, state_name, frequency)
+        network = build(params, state_name, frequency, lead)
         return Stage(network, (GROUND, "rfin", norton(params)), ("b1", "e1"), ("out", GROUND),
                      q1_sources(params, state_name, frequency))
 
@@ -207,10 +230,10 @@ def supply_paths(params, frequency, state_name="low"):
     state = params["states"][state_name]
     omega = 2 * math.pi * frequency
     result = {}
-    # VDD stays free: it hangs off the forced TANK through Ld, and the measured ripple at TANK
-    # already carries what the pin does.
+    # VTANK and VDD stay free: they hang off the forced TANK through Ld, and the measured
+    # ripple at TANK already carries what the supply does.
     for node in ("bias", "casc", "tank"):
-        network = build(params, state_name, frequency)
+        network = build(params, state_name, frequency, params["supply"]["lead"])
         for forced in ("bias", "casc", "tank"):
             network.admittance(forced, GROUND, FORCING)
         voltages = network.solve(network.injection(GROUND, node, FORCING))
@@ -233,15 +256,13 @@ def supply_rejection(params, state_name="low"):
     return figures
 
 
-def summary(params):
-    """Every figure that the bench prints."""
+def lead_figures(params, lead):
+    """Gain, noise figure and IIP3 of both band states at one supply lead."""
     result = {}
     names = {"low": "3p5", "high": "3p7"}
     for state_name in STATES:
         tag = names[state_name]
-        result[f"gain_{tag}_db"] = gain_db(params, state_name)
-        result[f"nf_{tag}_db"] = noise_figure(params, state_name)
-        result[f"iip3_{tag}_dbm"] = iip3(params, state_name)[0]
-    rejection = supply_rejection(params)
-    result["supply_rejection_db"] = min(rejection.values())
+        result[f"gain_{tag}_db"] = gain_db(params, state_name, lead)
+        result[f"nf_{tag}_db"] = noise_figure(params, state_name, lead)
+        result[f"iip3_{tag}_dbm"] = iip3(params, state_name, lead)[0]
     return result

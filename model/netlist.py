@@ -3,6 +3,7 @@
 import re
 
 GROUND_NETS = {"0", "vss", "gnd"}
+RESISTORS = ("rsil", "rppd", "rhigh")
 
 
 class NetlistError(Exception):
@@ -141,10 +142,17 @@ class Roles:
         self.cex = self._between("cap_cmim", "bias", "emit")
         self.cs = self._between("cap_cmim", "tank", "out")
         self.rfb = self._between("rppd", "out", "in")
-        self.decoupling = self._between("cap_cmim", "vdd", "vss")
+        if not any("vtank" in d.nets for d in devices):
+            raise NetlistError("no net vtank: Ld's cold end, the tank decoupling and the tank "
+                               "feed from vdd meet on the core port VTANK")
+        self.decoupling = self._between("cap_cmim", "vtank", "vss")
         for name in ("q1", "q2", "cin", "cex", "cs", "rfb", "decoupling"):
             if not getattr(self, name):
                 raise NetlistError(f"no device found for {name}")
+        self.tank_feed = [d for d in devices if d.kind in RESISTORS
+                          and set(d.nets[:2]) == {"vdd", "vtank"}]
+        if not self.tank_feed:
+            raise NetlistError("no tank feed: no resistor between vdd and vtank")
         bases = {d.nets[1] for d in self.q2}
         if len(bases) != 1:
             raise NetlistError(f"Q2 devices have {len(bases)} base nets")
@@ -158,15 +166,31 @@ class Roles:
             raise NetlistError("no resistor feeds bias")
         self.bank, self.bank_nets = self._bank()
 
-        # The rail filter's series resistor loads VDD at RF through the rail's 20 pF shunt, a few
-        # ohms there, so it is measured with the decoupling and its far end held.
-        banked = set(id(d) for d in self.bank)
-        self.rail_feed = [d for d in devices if d.kind in ("rsil", "rppd", "rhigh")
-                          and "vdd" in d.nets[:2] and id(d) not in banked]
+        self.rail_feed, self.rail_shunt, self.rail_nets = self._rail_filter()
 
         self.model_nets = {"in": "in", "bias": "bias", "emit": "emit", "c1": "c1",
-                           "tank": "tank", "vdd": "vdd", "out": "out", "casc": "casc",
-                           self.q2_base: "b2"}
+                           "tank": "tank", "vtank": "vtank", "vdd": "vdd", "out": "out",
+                           "casc": "casc", self.q2_base: "b2"}
+
+    def _rail_filter(self):
+        """Series resistors from vdd other than the tank feed, and the gate capacitance on
+        their far ends."""
+        taken = set(id(d) for d in self.bank + self.tank_feed)
+        feed = [d for d in self.devices if d.kind in RESISTORS and "vdd" in d.nets[:2]
+                and id(d) not in taken]
+        if not feed:
+            raise NetlistError("no rail filter: no resistor from vdd but the tank feed")
+        far = {d.nets[1] if d.nets[0] == "vdd" else d.nets[0] for d in feed}
+        if far & (GROUND_NETS | {"vtank"}):
+            raise NetlistError(f"rail filter resistor ends on {', '.join(sorted(far))}")
+        shunt = [d for d in self.devices if d.kind.startswith("sg13_hv_nmos")
+                 and d.nets[1] in far and set(d.nets[:1] + d.nets[2:]) <= GROUND_NETS]
+        shunt += [d for d in self.devices if d.kind == "cap_cmim"
+                  and len(set(d.nets[:2]) & far) == 1 and set(d.nets[:2]) - far <= GROUND_NETS]
+        if not shunt:
+            raise NetlistError(f"no shunt capacitance on the rail filter's far end "
+                               f"{', '.join(sorted(far))}")
+        return feed, shunt, far
 
     def _between(self, kind, a, b):
         return [d for d in self.devices if d.kind == kind and set(d.nets[:2]) == {a, b}]
@@ -175,7 +199,7 @@ class Roles:
         """Devices reached from tank through anything but the cascode, Cs, the supplies and
         the switch gates, which the BAND inverter holds."""
         taken = set(id(d) for d in self.q2 + self.cs)
-        stops = {"vdd", "vss", "0", "band", "out"}
+        stops = {"vdd", "vtank", "vss", "0", "band", "out"}
         nets = {"tank"}
         frontier = ["tank"]
         bank = []
@@ -207,7 +231,8 @@ class Roles:
                 continue
             a, b = device.nets
             farad = value(device.parameters[0])
-            inside = {a, b} <= (self.bank_nets | {"vdd", "vss", "0", *self.switch_gates()})
+            inside = {a, b} <= (self.bank_nets | {"vdd", "vtank", "vss", "0",
+                                                  *self.switch_gates()})
             if inside and ({a, b} & (self.bank_nets - {"tank"})):
                 bank.append(device)
                 continue

@@ -12,8 +12,8 @@ SCHEMA = {
     "cascode_base_return": None,
     "frequency_hz": {"low": None, "high": None},
     "coils": {name: {"l": None, "r": None, "c": None} for name in ("lb", "le", "ld", "lsh")},
-    "supply_lead": {"r": None, "l": None},
-    "supply": {"vdd": None, "emitter_current": None, "tones": [
+    "supply_leads": [{"r": None, "l": None}],
+    "supply": {"vdd": None, "emitter_current": None, "lead": {"r": None, "l": None}, "tones": [
         {"frequency_hz": None, "transfer": {"bias": [None], "casc": [None], "tank": [None]}}]},
     "states": {state: {
         "q1": {name: None for name in TRANSISTOR},
@@ -23,8 +23,10 @@ SCHEMA = {
         "cs": {"c": None, "r": None},
         "rfb": {"r": None, "c_parallel": None, "c_in": None, "c_out": None},
         "r_stop": None,
-        "bank": {"g": None, "c": None},
-        "decoupling": {"g": None, "c": None},
+        "bank": {part: {"g": None, "c": None} for part in ("tank", "vtank", "across")},
+        "decoupling": {"c": None, "r": None},
+        "tank_feed": {"r": None, "c_parallel": None, "c_vdd": None, "c_vtank": None},
+        "rail": {"c": None, "r": None},
         "bias_feed": {"spacing_hz": None, "spacing_admittance": [None],
                       "rf": {"g": None, "c": None}},
         "wiring": {"ground": {}, "coupling": {}},
