@@ -3,28 +3,25 @@ LNA supply rejection, supply tones in sequence after one power-up
 .include $ROOT/lna/lna.spice
 
 * One power-up, then the five tones one after another, highest first, each for three whole
-* periods: one to settle and two to measure. measure/psrr.py holds the same order and lengths.
-* Together rather than in sequence, the record would need whole periods of 1 MHz (3 us with
-* settling) at the step of 100 MHz, some 38,000 breakpoints against 1,920 here, and 1 MHz
-* would put its third harmonic on 3 MHz (at 0.45 % ripple, about (0.45 %)^2 of the tone).
-* Highest first: a tone leaves a tail in the slow bias filters of about its ripple over
-* omega tau, smaller than the next, lower tone's own switch-on transient, which that tone's
-* settling period covers anyway. Lowest first, the tail of 30 MHz would still be decaying
-* through the thermal pole (near 30 MHz) in the 100 MHz window.
+* periods (one to settle, two to measure). measure/psrr.py holds the same order and lengths.
+* Highest first, because a tone's tail in the slow bias filters is smaller than the next
+* tone's own switch-on, which that tone's settling period covers. All five at once would
+* need the 100 MHz step over whole periods of 1 MHz.
 .param ramp=10u tone_on=40u tone_periods=3
 .param tone1=100meg tone2=30meg tone3=10meg tone4=3meg tone5=1meg
 .param start2={tone_on+tone_periods/tone1} start3={start2+tone_periods/tone2}
 .param start4={start3+tone_periods/tone3} start5={start4+tone_periods/tone4}
 .param tones_off={start5+tone_periods/tone5}
 
-* A 10 mV tone from {on} for whole periods: a second source of opposite sign, started
-* those periods later, cancels it from a zero crossing on. Breakpoints 128 a period while
-* it lasts, and none after.
+* A 10 mV tone for whole periods from {on}: a second source of opposite sign, started
+* those periods later, cancels it from a zero crossing on.
+* 32 breakpoints a period, which ngspice fills to about 140 steps. At tt the five tones
+* come within 0.03 dB of 128 breakpoints a period in 40 % of the time.
 .subckt tone a b frequency=1meg on=0
 Von a off sin(0 10m {frequency} {on})
 Voff off b sin(0 -10m {frequency} {on+tone_periods/frequency})
-Vsteps steps 0 pulse(0 1 {on} {1/(128*frequency)} {1/(128*frequency)} {1/(128*frequency)}
-+ {4/(128*frequency)} {32*tone_periods})
+Vsteps steps 0 pulse(0 1 {on} {1/(32*frequency)} {1/(32*frequency)} {1/(32*frequency)}
++ {4/(32*frequency)} {8*tone_periods})
 Rsteps steps 0 1k
 .ends tone
 
