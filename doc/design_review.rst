@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 finding below has its failing case, the fix taken into the design and the run that covers
 it. Figures quoted in the failing cases are the reviewers' hand calculations and trial decks,
 not results of this project. A second review of the plan added cases C1 to C3, and a review
-of the first circuit added D1 to D6. A review of the drawn core added E1 to E6, and a review
-of the plan for band centring and the power-down mode added P1 to P5.
+of the first circuit added D1 to D6. A review of the drawn core added E1 to E6, a review
+of the plan for band centring and the power-down mode added P1 to P5, and a review of the
+centred bands added F1 to F5.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +270,33 @@ of the plan for band centring and the power-down mode added P1 to P5.
      - Stopping only the reference turns the LNA off too slowly.
      - Part of the power-down mode, not built yet.
      - listed in signoff/pending
+   * - F1
+     - major
+     - The 24 pF supply decoupling resonates in band with a short supply lead (3.6 GHz at
+       81 pH) and sits in series with the tank. On the extracted core at tt and 0.1 nH the
+       low state peaked at 3.75 GHz and the lowest S21 fell to 14.80 dB.
+     - Ld's cold end, the tank bank's supply and the 24 pF moved to VTANK, fed from VDD
+       through 10 ohm of rsil (design failure notes, tank return through the supply lead).
+     - ``s21``, ``s11``, ``flatness``, ``s22_stretch``, ``k_factor``, ``b1``,
+       ``k_factor_return``, ``b1_return`` and ``noise`` rows over supply leads of 0.03, 0.1,
+       0.3 and 1 nH; ``make supply-sweep`` from 0.01 to 3 nH at tt, ss_cold and ff_hot
+   * - F2
+     - minor
+     - The model's tank resonated 0.9 % high, with Q2's output capacitance fitted at
+       13.6 fF against 25.0 fF on the extraction.
+     - Q2's output capacitance is taken from its operating point and the fit keeps the rest.
+     - ``peak_err_low_pct`` and ``peak_err_high_pct`` printed by the model bench at every
+       supply lead
+   * - F3
+     - minor
+     - The model read Q1's re, rbx and rcx at 27 C at every temperature.
+     - Both cascode devices' re, rbx and rcx follow the card's temperature law at their own
+       temperature, self-heating included.
+     - model bench at ss_cold (-40 C) and ff_hot (100 C) against the transistor rows
+   * - F4
+     - minor
+     - The records of ``make crossings`` and ``make npn-sweep`` predated the resized tank.
+     - Both were rerun, and every characterisation record now names its command, commit
+       and uncommitted changes.
+     - the head lines of characterise/crossings.txt and characterise/npn_sweep.txt,
+       tests/test_records.py

@@ -255,3 +255,63 @@ The supply decoupling is part of the tank. Holding VDD with 1 uF at the pins mov
 peak from 3.506 to 3.427 GHz, because the 24 pF decoupling and the 1 nH supply lead add
 about -2 ohm in series with Ld. The model had tied Ld to ground and read 0.84 dB too much
 gain at ff_hot after the change.
+
+Tank return through the supply lead
+-----------------------------------
+
+Ld's cold end sat on VDD together with the core's 24 pF of MIM decoupling, so the tank
+returned through that decoupling in series with whatever inductance fed the supply. Every
+bench fed the supply through 1 nH, where the pair resonates near 1 GHz and the return looks
+like a short at 3.6 GHz. With a short lead the pair resonates in band (81 pH gives 3.6 GHz)
+and puts several ohms of reactance and loss in series with Ld. On the extracted core of
+commit b574906 at tt, scratch copies of the sparam bench with the lead swept gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead
+     - Peaks, before
+     - Lowest S21, before
+     - Peaks, after
+     - Lowest S21, after
+   * - 0.03 nH
+     - 3.406, 3.617 GHz
+     - 18.00, 18.57 dB
+     - 3.501, 3.711 GHz
+     - 18.46, 18.87 dB
+   * - 0.1 nH
+     - 3.755, 3.905 GHz
+     - 14.80, 16.12 dB
+     - 3.503, 3.713 GHz
+     - 18.44, 18.86 dB
+   * - 0.3 nH
+     - 3.531, 3.736 GHz
+     - 18.25, 18.73 dB
+     - 3.507, 3.717 GHz
+     - 18.45, 18.87 dB
+   * - 1 nH
+     - 3.506, 3.716 GHz
+     - 18.58, 18.96 dB
+     - 3.504, 3.714 GHz
+     - 18.58, 18.97 dB
+   * - 3 nH
+     - 3.501, 3.712 GHz
+     - 18.64, 19.00 dB
+     - 3.500, 3.711 GHz
+     - 18.64, 19.01 dB
+
+Each pair is BAND low, then BAND high. At 0.1 nH the low state peaked above its own band,
+with flatness 1.31 dB and S22 -7.99 dB.
+
+We gave the tank a supply of its own. VTANK carries Ld's cold end, the tank bank's supply
+and the 24 pF, and a 10 ohm rsil feeds it from VDD. The resistor damps the decoupling
+against any lead, and the decoupling now sits at the point the tank returns to. No MIM was
+added. In the same scratch runs 5 ohm left the lowest S21 at 18.22 to 18.64 dB with the
+low peak moving by 16 MHz over the leads, and 20 ohm held the peaks within 2 MHz but dropped
+more than 100 mV, which the VCE window at 2.0 V cannot spare (the lowest HBT VCE with slow
+parts at 2.0 V and 100 C was 0.56 V in the record of ``make crossings``). We took 10 ohm, which drops 50 to 65 mV. The "after" figures
+are ``make supply-sweep`` of commit 4a7da3a, which also covers 0.01 to 3 nH at ss_cold and
+ff_hot. At each of the three corners both peaks move by 7 MHz at most over the whole range.
+
+The benches now feed the supply through 0.03, 0.1, 0.3 and 1 nH, each with 0.5 ohm, and the
+sparam, stability and noise rows take the worst.

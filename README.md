@@ -14,20 +14,19 @@ the kit's PCells, checked in KLayout and Magic with netgen for LVS, and every ro
 on Magic's capacitance extraction. The coils stay outside the core as lumped models.
 
 ```
- RFIN --Lb 2.85n-+ IN                                        VDD
+ RFIN --Lb 2.85n-+ IN                      VDD --rsil 10 ohm--+ VTANK --24 pF-- VSS
                  |                                            |
-                 +--||Cin--+-- Q1 base      TANK --Ld 2.0n----+
-                 |         |                  |               |
-                 |    base_bias     Q1 --- Q2 +-- tank_bank   |
-                 |    (delta-VBE,   |      |      (BAND)      |
-                 |     Qr mirror,  EMIT  CASC                 |
+                 +--||Cin--+-- Q1 base                       Ld 2.0n
+                 |         |                                  |
+                 |    base_bias     Q1 --- Q2 ----------------+ TANK -- tank_bank (BAND,
+                 |    (delta-VBE,   |      |                  |         supply from VTANK)
+                 |     Qr mirror,  EMIT  CASC                 = Cs
                  |     filter)      |      |                  |
                  |                 Le   cascode_bias --CGND   |
                  |                0.2n     (two-pole filter)  |
-                 |                                  ||Cs      |
-                 +---RF 6.5 kohm (rppd)--------------+ OUT -- RFOUT
-                                                     |
-                                                    Lsh 2.2n
+                 +---RF 6.5 kohm (rppd)-----------------------+ OUT -- RFOUT
+                                                              |
+                                                             Lsh 2.2n
  VDD -- rail_filter (rsil + MOS gate) --> VDDB: base_bias, cascode_bias
 ```
 
@@ -44,6 +43,13 @@ The coils are lumped models with Q = 10 at 3.6 GHz and a stated self-resonance
 needs. lna/lna.spice adds a Q1 emitter return of 0 to 0.1 nH (0.05 nH in every bench but the
 stability bench, which runs both ends) and 0.1 nH for the Q2 base-decoupling return (CGND),
 neither of which a capacitance extraction can see.
+
+Ld's cold end returns to VTANK, the tank's own supply inside the core, which carries 24 pF
+of decoupling and is fed from VDD through 10 ohm. The tank's return therefore does not
+depend on how the die's supply is fed. The S-parameter, stability and noise benches feed
+the supply through 0.5 ohm and a lead of 0.03, 0.1, 0.3 and 1 nH and take the worst, and
+`make supply-sweep` records 0.01 to 3 nH at tt, ss_cold and ff_hot
+(characterise/supply_sweep.txt).
 
 ## Results
 

@@ -11,20 +11,19 @@ Q = 10 at 3.6 GHz and stay outside the drawn core.
 ## Block diagram
 
 ```
- RFIN --Lb 2.85n-+ IN                                        VDD
+ RFIN --Lb 2.85n-+ IN                      VDD --rsil 10 ohm--+ VTANK --24 pF-- VSS
                  |                                            |
-                 +--||Cin--+-- Q1 base      TANK --Ld 2.0n----+
-                 |         |                  |               |
-                 |    base_bias     Q1 --- Q2 +-- tank_bank   |
-                 |    (delta-VBE,   |      |      (BAND)      |
-                 |     Qr mirror,  EMIT  CASC                 |
+                 +--||Cin--+-- Q1 base                       Ld 2.0n
+                 |         |                                  |
+                 |    base_bias     Q1 --- Q2 ----------------+ TANK -- tank_bank (BAND,
+                 |    (delta-VBE,   |      |                  |         supply from VTANK)
+                 |     Qr mirror,  EMIT  CASC                 = Cs
                  |     filter)      |      |                  |
                  |                 Le   cascode_bias --CGND   |
                  |                0.2n     (two-pole filter)  |
-                 |                                  ||Cs      |
-                 +---RF 6.5 kohm (rppd)--------------+ OUT -- RFOUT
-                                                     |
-                                                    Lsh 2.2n
+                 +---RF 6.5 kohm (rppd)-----------------------+ OUT -- RFOUT
+                                                              |
+                                                             Lsh 2.2n
  VDD -- rail_filter (rsil + MOS gate) --> VDDB: base_bias, cascode_bias
 ```
 
@@ -35,6 +34,7 @@ Q = 10 at 3.6 GHz and stay outside the drawn core.
 | cascode_bias | one-diode divider at 0.72 of the rail with a two-pole hv NMOS gate filter, sets the Q2 base |
 | tank_bank | fixed and switched cap_cmim, sg13_hv_nmos switch, BAND inverter, weak BAND pull-down, snubber |
 | rail_filter | rsil in series and hv NMOS gate capacitance to ground, feeds VDDB to both biases |
+| tank supply (in lna_core) | 10 ohm rsil from VDD to VTANK and 24 pF of cap_cmim from VTANK to VSS, the tank's own return |
 
 ## Ports
 
@@ -46,14 +46,14 @@ Q = 10 at 3.6 GHz and stay outside the drawn core.
 | VDD | supply | 2.0 to 2.4 V |
 | VSS | ground | |
 
-The drawn core (lna_core) has the further ports IN, EMIT, TANK and CGND for the coils and
-the ground-return estimates of lna/lna.spice.
+The drawn core (lna_core) has the further ports IN, EMIT, TANK, VTANK and CGND for the
+coils and the ground-return estimates of lna/lna.spice. Ld runs from TANK to VTANK.
 
 ## Operating conditions
 
 | Condition | Value |
 |---|---|
-| Supply | 2.0 to 2.4 V, 2.2 V nominal, fed through 0.5 ohm and 1 nH in every testbench |
+| Supply | 2.0 to 2.4 V, 2.2 V nominal, fed through 0.5 ohm and a lead of 0.03 to 3 nH (see Supply network) |
 | Ambient temperature | -40 to 100 C |
 | Source and load | 50 ohm |
 | BAND | static, driven through 1 kohm in the testbenches, or left open |
@@ -63,6 +63,27 @@ the ground-return estimates of lna/lna.spice.
 The sign-off corners are tt (2.2 V, 27 C), ss_cold (slow MOS and HBTs, worst-case resistors
 and capacitors, 2.0 V, -40 C) and ff_hot (fast, best-case, 2.4 V, 100 C). Rows that depend
 on temperature also run at -40, 27 and 100 C at each corner.
+
+## Supply network
+
+The tank has a supply of its own. Ld's cold end and the tank bank's supply sit on VTANK,
+which carries 24 pF of cap_cmim to VSS and is fed from VDD through 10 ohm of rsil. The
+resistor drops 50 to 65 mV at the core current. It damps the decoupling against the
+supply lead, so the tank's return does not depend on how the die's supply is fed. Without
+it, 24 pF on VDD resonates in band with about 0.08 nH and moves both peaks out of place
+(design failure notes, tank return through the supply lead). The rail filter and both
+biases are fed from VDD directly, as before.
+
+The rows are proven for a supply lead of 0.03 to 1 nH, each with 0.5 ohm in series. The
+S-parameter, stability and noise testbenches run the leads 0.03, 0.1, 0.3 and 1 nH and take
+the worst, and the power-up, transient and supply-rejection testbenches use 1 nH.
+`make supply-sweep` extends the lead from 0.01 to 3 nH on the extracted core at tt, ss_cold
+and ff_hot. Over that range each state's peak moves by 7 MHz at most at every corner, and
+at tt the lowest in-band S21 stays within 18.44 to 18.64 dB (BAND low) and 18.85 to
+19.01 dB (BAND high), flatness within 0.23 to 0.29 dB and S22 at -12.73 dB or lower
+(characterise/supply_sweep.txt, commit 4a7da3a).
+
+![S21 peak and lowest in-band S21 against the supply lead](plots/lna_supply_sweep.png)
 
 ## Performance
 
