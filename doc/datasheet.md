@@ -81,7 +81,7 @@ the worst, and the power-up, transient and supply-rejection testbenches use 1 nH
 and ff_hot. Over that range each state's peak moves by 7 MHz at most at every corner, and
 at tt the lowest in-band S21 stays within 18.44 to 18.64 dB (BAND low) and 18.85 to
 19.01 dB (BAND high), flatness within 0.23 to 0.29 dB and S22 at -12.73 dB or lower
-(characterise/supply_sweep.txt, commit 4a7da3a).
+(characterise/supply_sweep.txt, commit cff16ed).
 
 ![S21 peak and lowest in-band S21 against the supply lead](plots/lna_supply_sweep.png)
 
