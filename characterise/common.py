@@ -183,19 +183,20 @@ def parse_number(text, what):
 
 # S-parameter decks
 
-def sparam_deck(title, name, overrides, start, stop, points, corner=TYPICAL, temp=None):
+def sparam_deck(title, name, overrides, start, stop, points, corner=TYPICAL, temp=None,
+                lead="1n"):
     """Both band copies of the LNA on 50 ohm ports, driven the way the sign-off bench does."""
     lines = deck_header(title, corner, temp)
     lines += block_includes(overrides)
     lines += [
         "",
-        "* supplies through 0.5 ohm and 1 nH",
+        f"* supplies through 0.5 ohm and {lead}H",
         "Vsupply_low supply_low 0 {vdd}",
         "Rlead_low supply_low lead_low 0.5",
-        "Llead_low lead_low vdd_low 1n",
+        f"Llead_low lead_low vdd_low {lead}",
         "Vsupply_high supply_high 0 {vdd}",
         "Rlead_high supply_high lead_high 0.5",
-        "Llead_high lead_high vdd_high 1n",
+        f"Llead_high lead_high vdd_high {lead}",
         "",
         "* BAND through 1 kohm",
         "Vband_low band_drive_low 0 0",

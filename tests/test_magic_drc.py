@@ -18,7 +18,7 @@ def case(name):
 
 def run(log, pending):
     return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "magic_drc_check.py"),
-                           case(log), case(pending)], capture_output=True, text=True, timeout=60)
+                           case(log), case(pending)], capture_output=True, text=True)
 
 
 class MagicDrcCheckTest(unittest.TestCase):

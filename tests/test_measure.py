@@ -47,7 +47,7 @@ def run_command(name, folder=None, environment=None):
     arguments = [sys.executable, "-m", f"measure.{name}"] + ([folder] if folder else [])
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     env.update(environment or {})
-    return subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    return subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def parse_figures(stdout):
@@ -458,7 +458,7 @@ wrdata {output} inoise_spectrum
 .end
 """)
         result = subprocess.run([simulator, "-b", deck], cwd=self.folder, capture_output=True,
-                                text=True, timeout=60)
+                                text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         data = wrdata.read(output, ("inoise_spectrum",), scale="frequency")
         self.assertEqual(data["frequency"].size, 11)

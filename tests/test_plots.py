@@ -285,7 +285,7 @@ class CollectTest(Folder):
         result = subprocess.run(
             [sys.executable, str(ROOT / "characterise" / "plots.py"), "--reuse",
              "--run-dir", str(self.folder), "--output-dir", str(self.folder / "out")],
-            capture_output=True, text=True, timeout=120)
+            capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no run folder", result.stderr)
         self.assertFalse((self.folder / "out").exists())

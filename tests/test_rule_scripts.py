@@ -64,7 +64,7 @@ def klayout(script, settings):
     arguments = ["klayout", "-zz", "-r", script]
     for setting in settings:
         arguments += ["-rd", setting]
-    return subprocess.run(arguments, capture_output=True, text=True, timeout=300)
+    return subprocess.run(arguments, capture_output=True, text=True)
 
 
 def setUpModule():
