@@ -279,7 +279,8 @@ centred bands added F1 to F5.
        through 10 ohm of rsil (design failure notes, tank return through the supply lead).
      - ``s21``, ``s11``, ``flatness``, ``s22_stretch``, ``k_factor``, ``b1``,
        ``k_factor_return``, ``b1_return`` and ``noise`` rows over supply leads of 0.03, 0.1,
-       0.3 and 1 nH; ``make supply-sweep`` from 0.01 to 3 nH at tt, ss_cold and ff_hot
+       0.3 and 1 nH; ``make supply-sweep`` from 0.01 to 3 nH at tt, ss_cold and ff_hot;
+       ``make inductance-sweep`` over the emitter return and the same leads
    * - F2
      - minor
      - The model's tank resonated 0.9 % high, with Q2's output capacitance fitted at
