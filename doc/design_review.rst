@@ -301,3 +301,13 @@ centred bands added F1 to F5.
        and uncommitted changes.
      - the head lines of characterise/crossings.txt and characterise/npn_sweep.txt,
        tests/test_records.py
+   * - F5
+     - minor
+     - A rule-script test failed under load and passed alone.
+     - Not reproduced here. Three runs of the test at a load of about 24 on eight cores and
+       three with the test pinned to one core beside eight busy loops passed in 60 to 640 s.
+       The only part of the tests that depended on time was the 300 s limit on each KLayout
+       run in the module set-up, and a time-out there fails the whole module as one error.
+       Every subprocess of the tests now runs without a time limit, and CI's own limit
+       still ends a hung run.
+     - tests/test_rule_scripts.py, run on a loaded machine as above
