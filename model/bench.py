@@ -695,6 +695,13 @@ def worst_over_leads(rows):
     return {name: pick(row[name] for row in rows) for name, pick in WORST.items()}
 
 
+def reported(params, rows):
+    """The bench's figures: the worst over the leads and the lowest supply rejection."""
+    figures = worst_over_leads(rows)
+    figures["supply_rejection_db"] = min(lna.supply_rejection(params).values())
+    return figures
+
+
 def lead_lines(row):
     lead = row["lead"]
     lines = []
@@ -794,8 +801,7 @@ def main():
         parameters.save(params, path)
         params = parameters.load(path)
         rows = [compare(params, frequency, s21, k) for k in range(len(params["supply_leads"]))]
-        worst = worst_over_leads(rows)
-        rejection = min(lna.supply_rejection(params).values())
+        figures = reported(params, rows)
     except (BenchError, parameters.ParameterError, NetworkError, OSError, ValueError) as error:
         sys.stderr.write(f"model bench: {error}\n")
         print(f"model bench failed: {error}")
@@ -807,9 +813,8 @@ def main():
     for row in rows:
         for line in lead_lines(row):
             print(line)
-    for name, number in worst.items():
+    for name, number in figures.items():
         print(f"{name} = {number:.4f}")
-    print(f"supply_rejection_db = {rejection:.4f}")
     return 0
 
 

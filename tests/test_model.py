@@ -29,6 +29,10 @@ def tt_parameters():
     return parameters.load(case("tt_parameters.json"))
 
 
+def longest_lead(params):
+    return max(params["supply_leads"], key=lambda lead: lead["l"])
+
+
 class NoiseFigureTest(unittest.TestCase):
     """Resistor-only networks: the noise factor is known in closed form."""
 
@@ -139,6 +143,53 @@ class ElementTest(unittest.TestCase):
         for name in ("cpi", "cmu", "ccs"):
             self.assertAlmostEqual(fitted[name] / truth[name], 1.0, places=4, msg=name)
 
+    def test_output_capacitance_closes_the_fit(self):
+        # with the output capacitance given, Cpi and Cmu come from Y11 and Y12 and Ccs is the rest
+        fixed = {"gm": 0.16, "gpi": 2.5e-4, "go": 1e-5, "rb": 9.2, "re": 2.8, "rc": 5.2,
+                 "rsub": 400.0}
+        truth = dict(fixed, cpi=6.2e-14, cmu=1.8e-14, ccs=7e-15)
+        measured = bench.hybrid_pi_y(truth, 3.5e9)
+        fitted = bench.fit_hybrid_pi(fixed, measured, 3.5e9, output=2.5e-14)
+        self.assertAlmostEqual(fitted["cpi"] / truth["cpi"], 1.0, places=4)
+        self.assertAlmostEqual(fitted["cmu"] / truth["cmu"], 1.0, places=4)
+        self.assertAlmostEqual(fitted["ccs"], 2.5e-14 - fitted["cmu"], places=20)
+
+    def test_output_capacitance_below_cmu_fails(self):
+        fixed = {"gm": 0.16, "gpi": 2.5e-4, "go": 1e-5, "rb": 9.2, "re": 2.8, "rc": 5.2,
+                 "rsub": 400.0}
+        measured = bench.hybrid_pi_y(dict(fixed, cpi=6.2e-14, cmu=1.8e-14, ccs=7e-15), 3.5e9)
+        with self.assertRaisesRegex(bench.BenchError, "below the fitted Cmu"):
+            bench.fit_hybrid_pi(fixed, measured, 3.5e9, output=1.2e-14)
+
+    def test_output_capacitance_sums_every_device(self):
+        # base-collector and collector-substrate parts only, the base-emitter ones left out
+        figures = {}
+        for k in range(2):
+            figures.update({f"q2_low_{k}_cbco": 3e-15, f"q2_low_{k}_cbc": 2e-15,
+                            f"q2_low_{k}_cbcx": 0.0, f"q2_low_{k}_cbep": 4e-15,
+                            f"q2_low_{k}_cbcp": 3.5e-15, f"q2_low_{k}_cbe": 3e-14,
+                            f"q2_low_{k}_cbex": 1e-15})
+        self.assertAlmostEqual(bench.output_capacitance(figures, "q2_low", 2), 2.5e-14, places=25)
+
+    def test_temperature_law(self):
+        self.assertAlmostEqual(bench.temperature_law(10.0, 0.9, 300.15, 27.0), 10.0, places=12)
+        self.assertAlmostEqual(bench.temperature_law(10.0, 0.9, 2 * 300.15, 27.0), 10.0 * 2 ** 0.9,
+                               places=12)
+        self.assertAlmostEqual(bench.temperature_law(7.0, -0.42, 233.15, 27.0),
+                               7.0 * (233.15 / 300.15) ** -0.42, places=12)
+
+    def test_resistances_at_the_device_temperature(self):
+        # 27 C ambient and 8 K of self-heating: each resistance at 308.15 K against 300.15 K
+        figures = {"q2_low_0_heating": 8.0, "q2_low_0_tnom": 27.0,
+                   "q2_low_0_re": 5.7, "q2_low_0_xre": -0.42,
+                   "q2_low_0_rcx": 10.4, "q2_low_0_xrcx": 0.245,
+                   "q2_low_0_rbx": 5.6, "q2_low_0_xrbx": 0.9}
+        found = bench.device_resistances(figures, "q2_low", 0, 27.0)
+        ratio = 308.15 / 300.15
+        self.assertAlmostEqual(found["re"], 5.7 * ratio ** -0.42, places=12)
+        self.assertAlmostEqual(found["rcx"], 10.4 * ratio ** 0.245, places=12)
+        self.assertAlmostEqual(found["rbx"], 5.6 * ratio ** 0.9, places=12)
+
     def test_coil_quality(self):
         element = {"l": 2e-9, "r": 2 * math.pi * 3.6e9 * 2e-9 / 10, "c": 0.0}
         impedance = 1 / lna.coil(element, 2 * math.pi * 3.6e9)
@@ -155,13 +206,16 @@ class ElementTest(unittest.TestCase):
 
 class ModelTest(unittest.TestCase):
     def test_figures_of_the_typical_parameters(self):
-        figures = lna.summary(tt_parameters())
-        for name in ("gain_3p5_db", "gain_3p7_db"):
-            self.assertGreater(figures[name], 10, name)
-            self.assertLess(figures[name], 25, name)
-        for name in ("iip3_3p5_dbm", "iip3_3p7_dbm"):
-            self.assertGreater(figures[name], -20, name)
-            self.assertLess(figures[name], 5, name)
+        params = tt_parameters()
+        self.assertEqual(len(params["supply_leads"]), 4)
+        for lead in params["supply_leads"]:
+            figures = lna.lead_figures(params, lead)
+            for name in ("gain_3p5_db", "gain_3p7_db"):
+                self.assertGreater(figures[name], 10, name)
+                self.assertLess(figures[name], 25, name)
+            for name in ("iip3_3p5_dbm", "iip3_3p7_dbm"):
+                self.assertGreater(figures[name], -20, name)
+                self.assertLess(figures[name], 5, name)
 
     def test_input_device_carries_the_gain(self):
         # with Q1 off only the feedback resistor and the capacitances pass the signal
@@ -169,7 +223,8 @@ class ModelTest(unittest.TestCase):
         off = copy.deepcopy(params)
         for state in off["states"].values():
             state["q1"]["gm"] *= 1e-9
-        self.assertLess(lna.gain_db(off, "low"), lna.gain_db(params, "low") - 30)
+        lead = longest_lead(params)
+        self.assertLess(lna.gain_db(off, "low", lead), lna.gain_db(params, "low", lead) - 30)
 
     def test_supply_rejection_scales_with_the_ripple(self):
         params = tt_parameters()
@@ -183,27 +238,31 @@ class ModelTest(unittest.TestCase):
             self.assertAlmostEqual(base[frequency] - twice[frequency], 20 * math.log10(2), places=9)
 
     def test_supply_pin_raises_the_tank(self):
-        # the decoupling and the supply lead put about -2 ohm in series with Ld's 44 ohm at 3.5 GHz,
-        # so the peak sits about 2 % above the one with VDD held
+        # the tank decoupling puts about -2 ohm in series with Ld's 44 ohm at 3.5 GHz, so the
+        # peak sits about 2 % above the one with VTANK held, whatever the supply lead
         params = tt_parameters()
         held = copy.deepcopy(params)
         for state in held["states"].values():
             state["decoupling"]["c"] = 1e-6
         grid = np.arange(3.2e9, 3.9e9, 2e6)
+        for lead in params["supply_leads"]:
+            def peak(values):
+                return grid[int(np.argmax([abs(lna.s21(values, "low", lead, f)) for f in grid]))]
 
-        def peak(values):
-            return grid[int(np.argmax([abs(lna.s21(values, "low", f)) for f in grid]))]
-
-        shift = peak(params) / peak(held) - 1
-        self.assertGreater(shift, 0.015)
-        self.assertLess(shift, 0.03)
+            shift = peak(params) / peak(held) - 1
+            with self.subTest(lead=lead["l"]):
+                self.assertGreater(shift, 0.015)
+                self.assertLess(shift, 0.03)
 
     def test_supply_pin_noise(self):
-        contributions = lna.noise_contributions(tt_parameters(), "low")
-        total = sum(contributions.values())
-        for name in ("supply lead", "decoupling", "coil ld"):
-            self.assertGreater(contributions[name], 0, name)
-        self.assertLess(contributions["supply lead"] + contributions["decoupling"], 0.01 * total)
+        params = tt_parameters()
+        supply = ("supply lead", "decoupling", "tank feed", "rail filter")
+        for lead in params["supply_leads"]:
+            contributions = lna.noise_contributions(params, "low", lead)
+            total = sum(contributions.values())
+            for name in (*supply, "coil ld"):
+                self.assertGreater(contributions[name], 0, name)
+            self.assertLess(sum(contributions[name] for name in supply), 0.01 * total)
 
     def test_supply_rejection_ignores_the_decoupling(self):
         # TANK is forced with its measured ripple, so VDD behind Ld has nothing to add
@@ -219,7 +278,36 @@ class ModelTest(unittest.TestCase):
     def test_lowest_supply_rejection_is_reported(self):
         params = tt_parameters()
         figures = lna.supply_rejection(params)
-        self.assertEqual(lna.summary(params)["supply_rejection_db"], min(figures.values()))
+        rows = [lead_row(1.0, 1.0)]
+        self.assertEqual(bench.reported(params, rows)["supply_rejection_db"], min(figures.values()))
+
+
+def lead_row(iip3, error):
+    """A compared lead with every figure of the worst-lead table set from two numbers."""
+    row = {}
+    for name in bench.WORST:
+        row[name] = iip3 if name.startswith("iip3") else error
+    return row
+
+
+class WorstLeadTest(unittest.TestCase):
+    def test_lowest_iip3_and_largest_errors(self):
+        rows = [lead_row(-5.0, 0.1), lead_row(-7.0, 0.3), lead_row(-6.0, 0.2)]
+        worst = bench.worst_over_leads(rows)
+        for name in worst:
+            expected = -7.0 if name.startswith("iip3") else 0.3
+            self.assertEqual(worst[name], expected, name)
+
+    def test_figures_may_come_from_different_leads(self):
+        rows = [lead_row(-5.0, 0.1), lead_row(-6.0, 0.1)]
+        rows[0]["gain_err_3p5_db"] = 0.4
+        worst = bench.worst_over_leads(rows)
+        self.assertEqual(worst["gain_err_3p5_db"], 0.4)
+        self.assertEqual(worst["iip3_3p5_dbm"], -6.0)
+
+    def test_no_lead_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.worst_over_leads([])
 
 
 class ParameterFileTest(unittest.TestCase):
@@ -271,17 +359,31 @@ class ParameterFileTest(unittest.TestCase):
 
     def test_zero_supply_lead_fails(self):
         params = self.read()
-        params["supply_lead"]["l"] = 0.0
-        with self.assertRaisesRegex(parameters.ParameterError, "supply_lead.l"):
+        params["supply_leads"][2]["l"] = 0.0
+        with self.assertRaisesRegex(parameters.ParameterError, r"supply_leads\[2\]\.l"):
+            parameters.load(self.write(params))
+
+    def test_no_supply_lead_fails(self):
+        params = self.read()
+        params["supply_leads"] = []
+        with self.assertRaisesRegex(parameters.ParameterError, "supply_leads"):
+            parameters.load(self.write(params))
+
+    def test_missing_tank_feed_fails(self):
+        params = self.read()
+        del params["states"]["low"]["tank_feed"]["r"]
+        with self.assertRaisesRegex(parameters.ParameterError, "tank_feed"):
             parameters.load(self.write(params))
 
 
 class NetlistTest(unittest.TestCase):
-    def roles(self, name, drop=None):
+    def roles(self, name, drop=None, rename=None):
         with open(case(name)) as handle:
             text = handle.read()
         if drop:
             text = "\n".join(line for line in text.splitlines() if drop not in line)
+        if rename:
+            text = text.replace(*rename)
         _, devices = netlist.flatten(text, "lna_core")
         return netlist.Roles(devices)
 
@@ -296,11 +398,14 @@ class NetlistTest(unittest.TestCase):
         self.assertEqual(roles.switch_gates(), ["xbank_gate"])
         self.assertEqual(sorted(d.name for d in roles.decoupling),
                          ["xcdecouple1", "xcdecouple2"])
+        self.assertEqual([d.name for d in roles.tank_feed], ["xrtank_feed"])
         self.assertEqual([d.name for d in roles.rail_feed], ["xrrail"])
+        self.assertEqual([d.name for d in roles.rail_shunt], ["xmshunt"])
         ground, coupling, bank = roles.wiring()
         self.assertAlmostEqual(ground["tank"], 20e-15, places=20)
         self.assertAlmostEqual(coupling["c1|tank"], 3e-15, places=20)
         self.assertAlmostEqual(ground["vdd"], 150e-15, places=20)
+        self.assertAlmostEqual(ground["vtank"], 140e-15, places=20)
         self.assertAlmostEqual(coupling["tank|vdd"], 0.4e-15, places=20)
         self.assertEqual(sorted(d.name for d in bank), ["cw3", "cw6"])
 
@@ -308,14 +413,25 @@ class NetlistTest(unittest.TestCase):
         with self.assertRaisesRegex(netlist.NetlistError, "decoupling"):
             self.roles("small_core.spice", drop="XCdecouple")
 
+    def test_core_without_vtank_fails(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "no net vtank"):
+            self.roles("small_core.spice", rename=("VTANK", "VDD"))
+
+    def test_core_without_tank_feed_fails(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "no tank feed"):
+            self.roles("small_core.spice", drop="XRtank_feed")
+
     def test_decoupling_deck_holds_the_far_ends(self):
+        # the decoupling's far ends go to ground whichever way round it is drawn, and the rail
+        # filter's series resistor ends on its shunt
         roles = self.roles("small_core.spice")
         env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice"}
         lines, _ = bench.passive_deck(roles, env, 3.5e9, "0")
         lines = [line.lower() for line in lines]
         self.assertIn("xdecoupling0 decoupling_a 0 cap_cmim w=63u l=63u", lines)
         self.assertIn("xdecoupling1 0 decoupling_a cap_cmim w=63u l=63u", lines)
-        self.assertIn("xdecoupling2 decoupling_a 0 0 rsil w=2u l=17u", lines)
+        self.assertIn("xrail0 rail_a rail_b 0 rsil w=2u l=17u", lines)
+        self.assertIn("xrail1 0 rail_b 0 0 sg13_hv_nmos w=112u l=10u ng=8", lines)
 
     def test_core_without_input_device_fails(self):
         with self.assertRaisesRegex(netlist.NetlistError, "q1"):

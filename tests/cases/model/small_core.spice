@@ -17,17 +17,20 @@ XCsw TANK SWITCH cap_cmim w=9.5u l=9.5u
 XMsw SWITCH GATE VSS VSS sg13_hv_nmos w=60u l=0.45u ng=10
 XRoff SWITCH VDD VSS rhigh w=0.5u l=75u
 .ends bank
-.subckt lna_core IN EMIT TANK OUT BAND VDD VSS CGND
+.subckt lna_core IN EMIT TANK OUT BAND VDD VSS CGND VTANK
 Xstage IN EMIT TANK OUT BIAS CASC C1 VSS stage
-Xbank TANK BAND VDD VSS bank
+Xbank TANK BAND VTANK VSS bank
 XRfeed FILT BIAS VSS rppd w=1u l=15u
+XRtank_feed VDD VTANK VSS rsil w=12u l=16u
+XCdecouple1 VTANK VSS cap_cmim w=63u l=63u
+XCdecouple2 VSS VTANK cap_cmim w=63u l=63u
 XRrail VDD VDDB VSS rsil w=2u l=17u
-XCdecouple1 VDD VSS cap_cmim w=63u l=63u
-XCdecouple2 VSS VDD cap_cmim w=63u l=63u
+XMshunt VSS VDDB VSS VSS sg13_hv_nmos w=112u l=10u ng=8
 Cw1 TANK VSS 20f
 Cw2 TANK C1 3f
 Cw3 XBANK_SWITCH VSS 5f
 Cw4 TANK VDD 0.4f
 Cw5 VDD VSS 150f
-Cw6 XBANK_SWITCH VDD 1f
+Cw6 XBANK_SWITCH VTANK 1f
+Cw7 VTANK VSS 140f
 .ends lna_core
