@@ -315,3 +315,19 @@ ff_hot. At each of the three corners both peaks move by 7 MHz at most over the w
 
 The benches now feed the supply through 0.03, 0.1, 0.3 and 1 nH, each with 0.5 ohm, and the
 sparam, stability and noise rows take the worst.
+
+Model S21 peak above the transistor's
+-------------------------------------
+
+With Q2's output capacitance taken from its operating point, the model's S21 peak still lay
+0.49 to 0.57 % above the transistor's at tt, in both band states and at every supply lead.
+Driven by a current at TANK with the source at rest, the extracted core and the model gave
+the same tank. Each branch at TANK agreed within 1.2 fF, and both impedances crossed zero
+phase at the same frequency. The difference lay in the loss. The model held the tank bank
+as one conductance and one capacitance per branch, taken at the band centre. The snubber
+(50 ohm and 0.2 pF) and the on-switch behind Csw are resistors in series with capacitors,
+whose conductance grows with the square of the frequency, so the constant conductance was
+too large below the centre and too small above it and tilted the peak upward. The model
+bench now makes every net of the bank a node of the model, with the branches between them
+taken from the extracted devices and wiring. The peaks then agree within 0.035 % (BAND low)
+and 0.011 % (BAND high) at tt, model bench on the extraction.

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import lna, parameters
 from .network import GROUND, Network, NetworkError
-from .netlist import NetlistError, Roles, flatten, value
+from .netlist import GROUND_NETS, NetlistError, Roles, flatten, value
 from measure import MeasureError
 from measure.sparam import PEAK_SPAN, PEAK_STEP, peak_frequency
 from measure.wrdata import read
@@ -28,6 +28,8 @@ OP_TOLERANCE = 5e-3
 CURRENT_TOLERANCE = 0.02
 COIL_Q = 10
 COIL_Q_FREQUENCY = 3.6e9
+# largest difference of the bank's Y[i, j] and Y[j, i], against the larger diagonal
+RECIPROCITY = 1e-4
 # supply leads of the S-parameter benches, each taken at its worst
 SUPPLY_LEADS = tuple({"r": 0.5, "l": inductance} for inductance in (0.03e-9, 0.1e-9, 0.3e-9, 1e-9))
 # The ramp, bias-feed and supply decks work below 100 MHz, where the lead's inductance is
@@ -146,7 +148,7 @@ def supplies(copies, lead=DECK_LEAD):
 
 BAND = {"low": "0", "high": f"pwl(0 0 {RAMP:g} {{vdd}})"}
 PROBES = {"bias": "x{s}.xcore.bias", "emit": "x{s}.emit", "c1": "x{s}.xcore.c1",
-          "casc": "x{s}.xcore.casc", "tank": "x{s}.tank", "in": "x{s}.in"}
+          "casc": "x{s}.xcore.casc", "tank": "x{s}.tank", "vtank": "x{s}.vtank", "in": "x{s}.in"}
 
 
 # 1. Operating point from a supply ramp
@@ -375,7 +377,7 @@ def fit_hybrid_pi(fixed, measured, frequency, output=None, iterations=50):
 
 # 3. Passives of the signal path, the bank and the supply network
 
-def two_port(name, devices, net, dc="0", wiring=()):
+def two_port(name, devices, net, dc="0"):
     """Two copies of the devices, driven at port 1 in copy a and at port 2 in copy b.
 
     net(copy, name) gives the deck's net for each device net: port1 and port2 become the
@@ -392,9 +394,6 @@ def two_port(name, devices, net, dc="0", wiring=()):
 
         for k, device in enumerate(devices):
             lines.append(device.line([mapped(n) for n in device.nets], name=f"X{name}{port}{k}"))
-        for k, device in enumerate(wiring):
-            lines.append(f"C{name}{port}{k} {mapped(device.nets[0])} {mapped(device.nets[1])} "
-                         f"{device.parameters[0]}")
     body = []
     for label, source in (("11", f"v{name}_a1"), ("21", f"v{name}_a2"), ("12", f"v{name}_b1"),
                           ("22", f"v{name}_b2")):
@@ -403,7 +402,91 @@ def two_port(name, devices, net, dc="0", wiring=()):
     return lines, body
 
 
-def passive_deck(roles, env, frequency, gate):
+def bank_nodes(roles):
+    """Nodes of the bank in the model: TANK, VTANK, VDD if the bank reaches it, and the bank's
+    own nets."""
+    _, _, wiring = roles.wiring()
+    reached = {net for device in roles.bank + wiring for net in device.nets}
+    outer = ["tank", "vtank"] + (["vdd"] if "vdd" in reached else [])
+    return outer, list(roles.bank_inner)
+
+
+def bank_deck(roles, levels):
+    """One copy of the bank for each of its nodes, with that node driven.
+
+    The outer nodes are held by voltage sources at their operating point. The bank's own nets
+    are driven by currents, so that they keep the operating point the bank gives them; each
+    copy then gives a column of the hybrid matrix, the currents into the outer nodes and the
+    voltages of the inner ones.
+    """
+    outer, inner = bank_nodes(roles)
+    gates = set(roles.switch_gates())
+    _, _, wiring = roles.wiring()
+    lines, body = [], []
+    for k, driven in enumerate(outer + inner):
+        copy = f"bank{k}"
+
+        def net(name, copy=copy):
+            if name in gates:
+                return "gate"
+            if name in GROUND_NETS:
+                return "0"
+            return f"{copy}_{name}"
+
+        for node in outer:
+            lines.append(f"V{copy}_{node} {copy}_{node} 0 dc {levels[node]} "
+                         f"ac {1 if node == driven else 0}")
+        for node in inner:
+            lines.append(f"I{copy}_{node} 0 {copy}_{node} dc 0 ac {1 if node == driven else 0}")
+        for j, device in enumerate(roles.bank):
+            lines.append(device.line([net(n) for n in device.nets], name=f"X{copy}_{j}"))
+        for j, device in enumerate(wiring):
+            lines.append(f"C{copy}_{j} {net(device.nets[0])} {net(device.nets[1])} "
+                         f"{device.parameters[0]}")
+        measured = ([f"-i(v{copy}_{node})" for node in outer]
+                    + [f"v({copy}_{node})" for node in inner])
+        for m, quantity in enumerate(measured):
+            body += [f"let {copy}_{m}_re = real({quantity})", f"print {copy}_{m}_re",
+                     f"let {copy}_{m}_im = imag({quantity})", f"print {copy}_{m}_im"]
+    return lines, body
+
+
+def bank_admittance(hybrid, outer_count):
+    """Nodal admittance matrix of the bank from its hybrid matrix."""
+    n = outer_count
+    if hybrid.shape[0] == n:
+        return hybrid
+    h_oo, h_oi, h_io, h_ii = hybrid[:n, :n], hybrid[:n, n:], hybrid[n:, :n], hybrid[n:, n:]
+    try:
+        inverse = np.linalg.inv(h_ii)
+    except np.linalg.LinAlgError:
+        raise BenchError("bank: the inner nets have a singular impedance matrix") from None
+    return np.block([[h_oo - h_oi @ inverse @ h_io, h_oi @ inverse],
+                     [-inverse @ h_io, inverse]])
+
+
+def bank_branches(admittance, nodes, omega):
+    """Conductance and capacitance of each branch of the bank: to ground and between nodes."""
+    ground = {"g": {}, "c": {}}
+    coupling = {"g": {}, "c": {}}
+    for i, a in enumerate(nodes):
+        total = admittance[i].sum()
+        ground["g"][a] = float(total.real)
+        ground["c"][a] = float(total.imag / omega)
+        for j in range(i + 1, len(nodes)):
+            forward, backward = admittance[i, j], admittance[j, i]
+            scale = max(abs(admittance[i, i]), abs(admittance[j, j]))
+            if abs(forward - backward) > RECIPROCITY * scale:
+                raise BenchError(f"bank: the admittance between {a} and {nodes[j]} is not "
+                                 f"reciprocal ({forward:.4g} and {backward:.4g} S)")
+            branch = -(forward + backward) / 2
+            key = "|".join(sorted((a, nodes[j])))
+            coupling["g"][key] = float(branch.real)
+            coupling["c"][key] = float(branch.imag / omega)
+    return {"ground": ground, "coupling": coupling}
+
+
+def passive_deck(roles, env, frequency, gate, levels):
     lines = header(f"Model bench: passives at {frequency / 1e9:g} GHz", env)
     lines += [f"Vgate gate 0 dc {gate}", "Vvdd vdd 0 dc {vdd}"]
     body = []
@@ -440,24 +523,8 @@ def passive_deck(roles, env, frequency, gate):
         lines += extra
         body += prints
 
-    # the bank with its extracted wiring between TANK and VTANK, switch gates held
-    gates = set(roles.switch_gates())
-
-    def bank_net(port, n):
-        if n == "tank":
-            return "port1"
-        if n == "vtank":
-            return "port2"
-        if n in gates:
-            return "gate"
-        if n in ("vss", "0"):
-            return "0"
-        if n == "vdd":
-            return "vdd"
-        return f"bank_{port}_{n}"
-
-    _, _, wiring = roles.wiring()
-    extra, prints = two_port("bank", roles.bank, bank_net, "{vdd}", wiring)
+    # the bank with its extracted wiring, every net of it a node, switch gates held
+    extra, prints = bank_deck(roles, levels)
     return lines + extra, [f"ac lin 1 {frequency:.6e} {frequency:.6e}", *body, *prints]
 
 
@@ -469,11 +536,14 @@ def series_capacitor(admittance, omega, name):
     return {"c": -1 / (omega * impedance.imag), "r": max(impedance.real, 1e-3)}
 
 
-def passives(folder, roles, env):
+def passives(folder, roles, env, op):
     result = {}
+    outer, inner = bank_nodes(roles)
     for s, frequency in STATES.items():
         gate = "{vdd}" if s == "low" else "0"
-        lines, body = passive_deck(roles, env, frequency, gate)
+        levels = {"tank": f"{op[s]['tank']:.6f}", "vtank": f"{op[s]['vtank']:.6f}",
+                  "vdd": "{vdd}"}
+        lines, body = passive_deck(roles, env, frequency, gate, levels)
         name = f"passives_{s}"
         figures = run(folder, name, "\n".join(lines + control(name, body)))
 
@@ -496,10 +566,10 @@ def passives(folder, roles, env):
         element["tank_feed"] = {"r": 1 / series.real, "c_parallel": series.imag / omega,
                                 "c_vdd": (y11 + y12).imag / omega,
                                 "c_vtank": (y22 + y21).imag / omega}
-        y11, y21, y12, y22 = (y(f"bank{label}") for label in ("11", "21", "12", "22"))
-        element["bank"] = {}
-        for part, admittance in (("tank", y11 + y12), ("vtank", y22 + y21), ("across", -y12)):
-            element["bank"][part] = {"g": admittance.real, "c": admittance.imag / omega}
+        nodes = outer + inner
+        hybrid = np.array([[y(f"bank{k}_{m}") for k in range(len(nodes))]
+                           for m in range(len(nodes))])
+        element["bank"] = bank_branches(bank_admittance(hybrid, len(outer)), nodes, omega)
         result[s] = element
     return result
 
@@ -741,7 +811,7 @@ def extract(folder, env):
     op = operating_point(folder, env)
     devices = transistors(folder, roles, op, env)
     check_currents(op, devices)
-    elements = passives(folder, roles, env)
+    elements = passives(folder, roles, env, op)
     ground, coupling, _ = roles.wiring()
 
     params = {

@@ -70,13 +70,36 @@ def tank_feed(element, omega):
     return 1 / element["r"] + 1j * omega * element["c_parallel"]
 
 
+def bank_branches(state, omega):
+    """Branches of the tank bank as (node, node, admittance); the inner nets of the bank are
+    nodes of their own."""
+    bank = state["bank"]
+    branches = []
+    for node, conductance in bank["ground"]["g"].items():
+        element = {"g": conductance, "c": bank["ground"]["c"][node]}
+        branches.append((node, GROUND, parallel(element, omega)))
+    for pair, conductance in bank["coupling"]["g"].items():
+        a, b = pair.split("|")
+        element = {"g": conductance, "c": bank["coupling"]["c"][pair]}
+        branches.append((a, b, parallel(element, omega)))
+    return branches
+
+
+def bank_inner(state):
+    bank = state["bank"]
+    names = set(bank["ground"]["g"])
+    for pair in bank["coupling"]["g"]:
+        names.update(pair.split("|"))
+    return sorted(names - set(NODES))
+
+
 def build(params, state_name, frequency, lead, temperature=None, feed=None):
     """The whole LNA at one frequency, with every noise source, for one band state and one
     supply lead."""
     state = params["states"][state_name]
     omega = 2 * math.pi * frequency
     kelvin = params["temperature_c"] + 273.15 if temperature is None else temperature
-    network = Network(NODES)
+    network = Network(NODES + tuple(bank_inner(state)))
     coils = params["coils"]
 
     # source and load
@@ -106,10 +129,8 @@ def build(params, state_name, frequency, lead, temperature=None, feed=None):
 
     # tank and output match
     network.admittance("tank", "vtank", coil(coils["ld"], omega))
-    bank = state["bank"]
-    network.admittance("tank", GROUND, parallel(bank["tank"], omega))
-    network.admittance("vtank", GROUND, parallel(bank["vtank"], omega))
-    network.admittance("tank", "vtank", parallel(bank["across"], omega))
+    for a, b, admittance in bank_branches(state, omega):
+        network.admittance(a, b, admittance)
     network.admittance("tank", "out", capacitor(state["cs"], omega))
     network.admittance("out", GROUND, coil(coils["lsh"], omega))
 
@@ -141,10 +162,9 @@ def add_noise(network, params, state, omega, kelvin, frequency, lead, feed):
     network.thermal("out", "in", 1 / state["rfb"]["r"], kelvin, "feedback resistor")
     network.thermal("bias", GROUND, bias_feed(state, frequency) if feed is None else feed,
                     kelvin, "bias feed")
-    bank = state["bank"]
-    network.thermal("tank", GROUND, parallel(bank["tank"], omega), kelvin, "tank bank")
-    network.thermal("vtank", GROUND, parallel(bank["vtank"], omega), kelvin, "tank bank supply")
-    network.thermal("tank", "vtank", parallel(bank["across"], omega), kelvin, "tank bank across")
+    for a, b, admittance in bank_branches(state, omega):
+        name = f"tank bank {a}" if b == GROUND else f"tank bank {a}|{b}"
+        network.thermal(a, b, admittance, kelvin, name)
     network.thermal("vtank", GROUND, capacitor(state["decoupling"], omega), kelvin, "decoupling")
     network.thermal("vdd", "vtank", tank_feed(state["tank_feed"], omega), kelvin, "tank feed")
     network.thermal("vdd", GROUND, capacitor(state["rail"], omega), kelvin, "rail filter")

@@ -164,13 +164,18 @@ class Roles:
         self.bias_feed = [d for d in devices if d.kind == "rppd" and "bias" in d.nets[:2]]
         if not self.bias_feed:
             raise NetlistError("no resistor feeds bias")
-        self.bank, self.bank_nets = self._bank()
-
-        self.rail_feed, self.rail_shunt, self.rail_nets = self._rail_filter()
 
         self.model_nets = {"in": "in", "bias": "bias", "emit": "emit", "c1": "c1",
                            "tank": "tank", "vtank": "vtank", "vdd": "vdd", "out": "out",
                            "casc": "casc", self.q2_base: "b2"}
+        self.bank, self.bank_nets = self._bank()
+        self.bank_inner = sorted(self.bank_nets - {"tank"})
+        shared = set(self.bank_inner) & set(self.model_nets)
+        if shared:
+            raise NetlistError(f"the tank bank reaches {', '.join(sorted(shared))}, which the "
+                               f"model holds as nodes of its own")
+
+        self.rail_feed, self.rail_shunt, self.rail_nets = self._rail_filter()
 
     def _rail_filter(self):
         """Series resistors from vdd other than the tank feed, and the gate capacitance on
@@ -233,7 +238,7 @@ class Roles:
             farad = value(device.parameters[0])
             inside = {a, b} <= (self.bank_nets | {"vdd", "vtank", "vss", "0",
                                                   *self.switch_gates()})
-            if inside and ({a, b} & (self.bank_nets - {"tank"})):
+            if inside and ({a, b} & set(self.bank_inner)):
                 bank.append(device)
                 continue
             names = [self.model_nets.get(a), self.model_nets.get(b)]

@@ -23,7 +23,7 @@ SCHEMA = {
         "cs": {"c": None, "r": None},
         "rfb": {"r": None, "c_parallel": None, "c_in": None, "c_out": None},
         "r_stop": None,
-        "bank": {part: {"g": None, "c": None} for part in ("tank", "vtank", "across")},
+        "bank": {part: {"g": {}, "c": {}} for part in ("ground", "coupling")},
         "decoupling": {"c": None, "r": None},
         "tank_feed": {"r": None, "c_parallel": None, "c_vdd": None, "c_vtank": None},
         "rail": {"c": None, "r": None},
@@ -74,8 +74,23 @@ def _check(value, schema, path):
         _check(value[key], item, f"{path}.{key}" if path else key)
 
 
+def _check_bank(bank, path):
+    for part in ("ground", "coupling"):
+        conductance, capacitance = bank[part]["g"], bank[part]["c"]
+        if set(conductance) != set(capacitance):
+            raise ParameterError(f"{path}.{part}: g and c name different branches")
+        if part == "coupling":
+            for key in conductance:
+                if len(key.split("|")) != 2:
+                    raise ParameterError(f"{path}.coupling: {key} is not two nodes")
+    if "tank" not in bank["ground"]["g"]:
+        raise ParameterError(f"{path}.ground: no branch from tank")
+
+
 def check(params):
     _check(params, SCHEMA, "")
+    for name, state in params["states"].items():
+        _check_bank(state["bank"], f"states.{name}.bank")
     return params
 
 

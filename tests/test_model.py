@@ -310,6 +310,79 @@ class WorstLeadTest(unittest.TestCase):
             bench.worst_over_leads([])
 
 
+def snubbed_bank(omega):
+    """Nodal admittance of tank, vtank and two inner nets: a 50 ohm, 0.2 pF snubber, a 0.2 pF
+    fixed capacitor, and a 0.17 pF switched one with a 23 ohm switch and 150 kohm to vtank."""
+    nodes = ["tank", "vtank", "snub", "switch"]
+    branches = [("tank", "snub", 1 / 50), ("snub", None, 1j * omega * 0.2e-12),
+                ("tank", None, 1j * omega * 0.2e-12), ("tank", "switch", 1j * omega * 0.17e-12),
+                ("switch", None, 1 / 23), ("switch", "vtank", 1 / 150e3)]
+    admittance = np.zeros((4, 4), dtype=complex)
+    for a, b, y in branches:
+        i = nodes.index(a)
+        admittance[i, i] += y
+        if b is not None:
+            j = nodes.index(b)
+            admittance[j, j] += y
+            admittance[i, j] -= y
+            admittance[j, i] -= y
+    return nodes, admittance
+
+
+def hybrid_of(admittance, outer):
+    """Currents of the outer nodes and voltages of the inner ones, per unit voltage at each outer
+    node and unit current into each inner one."""
+    y_oo, y_oi = admittance[:outer, :outer], admittance[:outer, outer:]
+    y_io, y_ii = admittance[outer:, :outer], admittance[outer:, outer:]
+    inverse = np.linalg.inv(y_ii)
+    return np.block([[y_oo - y_oi @ inverse @ y_io, y_oi @ inverse], [-inverse @ y_io, inverse]])
+
+
+class BankTest(unittest.TestCase):
+    def test_admittance_from_the_hybrid_matrix(self):
+        omega = 2 * math.pi * 3.5e9
+        _, admittance = snubbed_bank(omega)
+        found = bench.bank_admittance(hybrid_of(admittance, 2), 2)
+        self.assertLess(np.max(np.abs(found - admittance)), 1e-12 * np.max(np.abs(admittance)))
+
+    def test_branches_of_the_bank(self):
+        omega = 2 * math.pi * 3.5e9
+        nodes, admittance = snubbed_bank(omega)
+        branches = bench.bank_branches(admittance, nodes, omega)
+        self.assertAlmostEqual(branches["coupling"]["g"]["snub|tank"], 1 / 50, places=12)
+        self.assertAlmostEqual(branches["ground"]["c"]["snub"], 0.2e-12, places=24)
+        self.assertAlmostEqual(branches["coupling"]["c"]["switch|tank"], 0.17e-12, places=24)
+        self.assertAlmostEqual(branches["ground"]["g"]["switch"], 1 / 23, places=12)
+        self.assertAlmostEqual(branches["coupling"]["g"]["switch|vtank"], 1 / 150e3, places=15)
+        self.assertEqual(branches["coupling"]["g"]["snub|switch"], 0.0)
+
+    def test_one_way_bank_fails(self):
+        omega = 2 * math.pi * 3.5e9
+        nodes, admittance = snubbed_bank(omega)
+        admittance[0, 3] += 1e-3
+        with self.assertRaisesRegex(bench.BenchError, "reciprocal"):
+            bench.bank_branches(admittance, nodes, omega)
+
+    def test_snubber_loss_rises_with_frequency(self):
+        # a resistor in series with a capacitor: its conductance goes with the square of the
+        # frequency, which one conductance at the band centre cannot follow
+        params = tt_parameters()
+        state = params["states"]["low"]
+        inner = lna.bank_inner(state)
+        self.assertTrue(inner)
+
+        def conductance(frequency):
+            omega = 2 * math.pi * frequency
+            network = Network(["tank", *inner])
+            for a, b, admittance in lna.bank_branches(state, omega):
+                a, b = (GROUND if node == "vtank" else node for node in (a, b))
+                if a != b:
+                    network.admittance(a, b, admittance)
+            return (1 / network.transfer(GROUND, "tank", "tank")).real
+
+        self.assertGreater(conductance(3.7e9) / conductance(3.3e9), 1.15)
+
+
 class ParameterFileTest(unittest.TestCase):
     def write(self, params):
         handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
@@ -355,6 +428,20 @@ class ParameterFileTest(unittest.TestCase):
         params = self.read()
         del params["states"]["high"]["decoupling"]
         with self.assertRaisesRegex(parameters.ParameterError, "decoupling"):
+            parameters.load(self.write(params))
+
+    def test_bank_branch_without_capacitance_fails(self):
+        params = self.read()
+        del params["states"]["low"]["bank"]["ground"]["c"]["tank"]
+        with self.assertRaisesRegex(parameters.ParameterError, "g and c name different"):
+            parameters.load(self.write(params))
+
+    def test_bank_coupling_of_one_node_fails(self):
+        params = self.read()
+        coupling = params["states"]["high"]["bank"]["coupling"]
+        for part in ("g", "c"):
+            coupling[part]["tank"] = coupling[part].pop(sorted(coupling[part])[0])
+        with self.assertRaisesRegex(parameters.ParameterError, "not two nodes"):
             parameters.load(self.write(params))
 
     def test_zero_supply_lead_fails(self):
@@ -413,6 +500,23 @@ class NetlistTest(unittest.TestCase):
         with self.assertRaisesRegex(netlist.NetlistError, "decoupling"):
             self.roles("small_core.spice", drop="XCdecouple")
 
+    def test_bank_nodes_and_deck(self):
+        roles = self.roles("small_core.spice")
+        self.assertEqual(bench.bank_nodes(roles), (["tank", "vtank"], ["xbank_switch"]))
+        lines, body = bench.bank_deck(roles, {"tank": "2.12", "vtank": "2.14"})
+        lines = [line.lower() for line in lines]
+        self.assertIn("vbank0_tank bank0_tank 0 dc 2.12 ac 1", lines)
+        self.assertIn("vbank0_vtank bank0_vtank 0 dc 2.14 ac 0", lines)
+        self.assertIn("ibank0_xbank_switch 0 bank0_xbank_switch dc 0 ac 0", lines)
+        self.assertIn("ibank2_xbank_switch 0 bank2_xbank_switch dc 0 ac 1", lines)
+        self.assertIn("xbank2_3 bank2_xbank_switch bank2_vtank 0 rhigh w=0.5u l=75u", lines)
+        self.assertIn("cbank1_1 bank1_xbank_switch bank1_vtank 1f", lines)
+        self.assertIn("print bank2_2_im", body)
+
+    def test_bank_reaching_a_model_node_fails(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "reaches .*c1"):
+            self.roles("small_core.spice", rename=("Xbank TANK BAND VTANK", "Xbank TANK BAND C1"))
+
     def test_core_without_vtank_fails(self):
         with self.assertRaisesRegex(netlist.NetlistError, "no net vtank"):
             self.roles("small_core.spice", rename=("VTANK", "VDD"))
@@ -426,7 +530,8 @@ class NetlistTest(unittest.TestCase):
         # filter's series resistor ends on its shunt
         roles = self.roles("small_core.spice")
         env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice"}
-        lines, _ = bench.passive_deck(roles, env, 3.5e9, "0")
+        levels = {"tank": "2.12", "vtank": "2.14", "vdd": "{vdd}"}
+        lines, _ = bench.passive_deck(roles, env, 3.5e9, "0", levels)
         lines = [line.lower() for line in lines]
         self.assertIn("xdecoupling0 decoupling_a 0 cap_cmim w=63u l=63u", lines)
         self.assertIn("xdecoupling1 0 decoupling_a cap_cmim w=63u l=63u", lines)
