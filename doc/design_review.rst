@@ -286,14 +286,18 @@ centred bands added F1 to F5.
      - The model's tank resonated 0.9 % high, with Q2's output capacitance fitted at
        13.6 fF against 25.0 fF on the extraction.
      - Q2's output capacitance is taken from its operating point and the fit keeps the rest.
-     - ``peak_err_low_pct`` and ``peak_err_high_pct`` printed by the model bench at every
-       supply lead
+       That left the peaks 0.49 to 0.57 % high, and the remainder was the tank bank's loss,
+       held at its band-centre value. Every net of the bank is now a node of the model
+       (design failure notes, model S21 peak above the transistor's).
+     - own rows ``model_peak_low`` and ``model_peak_high`` (0.3 % at most, every corner,
+       the worse supply lead)
    * - F3
      - minor
      - The model read Q1's re, rbx and rcx at 27 C at every temperature.
      - Both cascode devices' re, rbx and rcx follow the card's temperature law at their own
        temperature, self-heating included.
-     - model bench at ss_cold (-40 C) and ff_hot (100 C) against the transistor rows
+     - model bench at ss_cold (-40 C) and ff_hot (100 C) against the sparam and noise
+       benches at band centre, in the datasheet (model and transistors)
    * - F4
      - minor
      - The records of ``make crossings`` and ``make npn-sweep`` predated the resized tank.

@@ -210,6 +210,24 @@ and the model's tank resonates about 0.9 % above the transistors'. A scratch com
 the difference in Q2's output capacitance, 13.6 fF in the model's hybrid-pi against 25.0 fF
 of the device's common-base output; the fit was left as it is, inside the limit.
 
+The model takes the re, rbx and rcx of both cascode devices at each device's own
+temperature, the ambient plus its self-heating, by the card's law R (T/TNOM)^X, and Q2's
+output capacitance from its operating point. The comparison at the cold and hot corners
+below is the worst supply lead, model bench against the sparam and noise testbenches at the
+band centre, all on the extraction (scratch `signoff sim` runs at ss_cold and ff_hot with
+the model of commit 27e95ab on the core of commit 4a7da3a).
+
+| Corner | State | Model gain less transistor S21 | NF, model | NF, transistors |
+|---|---|---|---|---|
+| ss_cold, -40 C | low, 3.5 GHz | +0.041 dB | 1.244 dB | 1.418 dB |
+| ss_cold, -40 C | high, 3.7 GHz | +0.060 dB | 1.298 dB | 1.487 dB |
+| ff_hot, 100 C | low, 3.5 GHz | +0.034 dB | 1.660 dB | 1.719 dB |
+| ff_hot, 100 C | high, 3.7 GHz | +0.064 dB | 1.694 dB | 1.758 dB |
+
+The model's S21 peak lies within 0.035 % of the transistors' at tt and within 0.044 % at
+the other corners in the same runs, and the own rows ``model_peak_low`` and
+``model_peak_high`` hold it to 0.3 %.
+
 ## Supply power
 
 | Corner | Supply | Temperature | Q1 current | Supply power |
