@@ -28,6 +28,8 @@ BENCHES = ("sparam", "noise", "psrr")
 STATES = ("low", "high")
 
 SPARAM_SPAN = (3.0e9, 4.2e9)
+# curves at the bond-wire lead; make supply-sweep plots the peaks against the lead
+PLOT_LEAD = "1n"
 BAND_EDGES = (3.4e9, 3.6e9, 3.8e9)
 S21_MIN_DB = 13.0
 S11_MAX_DB = -8.0
@@ -130,7 +132,7 @@ def span_mask(frequency, low, high, path):
 
 def read_sparams(folder, state):
     """Frequency and S21, S11, S22 in dB of one band state over the plotted span."""
-    path = Path(folder) / f"sp_{state}.txt"
+    path = Path(folder) / f"sp_{state}_{PLOT_LEAD}.txt"
     data = sparam.load(path)
     frequency = data["frequency"]
     inside = span_mask(frequency, *SPARAM_SPAN, path)
@@ -141,7 +143,7 @@ def read_sparams(folder, state):
 
 def read_noise(folder, state):
     """Frequency and noise figure in dB of one band state over its own band."""
-    path = Path(folder) / f"noise_{state}.txt"
+    path = Path(folder) / f"noise_{state}_{PLOT_LEAD}.txt"
     data = read(path, ("inoise_spectrum",), scale="frequency")
     frequency = increasing(data["frequency"], path)
     density = data["inoise_spectrum"]
@@ -272,7 +274,7 @@ def corner_label(corner, conditions):
 def caption(results):
     corners = ", ".join(corner_label(corner, result["conditions"])
                         for corner, result in results.items())
-    return f"Extracted core (C only), corners {corners}"
+    return f"Extracted core (C only), supply lead {PLOT_LEAD}H, corners {corners}"
 
 
 def pyplot():

@@ -134,7 +134,10 @@ def plot(results, path):
         axis.grid(True, which="both", alpha=0.3)
     figure.suptitle("Extracted core against the supply lead")
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    # The generator goes into the PNG's Software field, since a PNG has no first line.
+    figure.savefig(path, dpi=90, metadata={
+        "Software": "characterise/supply_sweep.py (make supply-sweep)",
+        "Title": "S21 peak and lowest in-band S21 against the supply lead"})
     plt.close(figure)
 
 

@@ -157,7 +157,7 @@ class NoiseTest(unittest.TestCase):
     def test_wrong_band_fails(self):
         folder = Path(tempfile.mkdtemp(prefix="plots_"))
         self.addCleanup(shutil.rmtree, folder)
-        shutil.copy(CASES / "run" / "noise_low.txt", folder / "noise_high.txt")
+        shutil.copy(CASES / "run" / "noise_low_1n.txt", folder / "noise_high_1n.txt")
         with self.assertRaises(READ_ERRORS):
             plots.read_noise(folder, "high")
 
@@ -296,7 +296,7 @@ class SimulateTest(Folder):
         # exit status 1 is a missed row, such as a tt-only row forced to another corner
         stale = self.folder / "sparam_ff_hot"
         stale.mkdir()
-        (stale / "sp_low.txt").write_text("left by an earlier run\n")
+        (stale / "sp_low_1n.txt").write_text("left by an earlier run\n")
         missed = subprocess.CompletedProcess(args=[], returncode=1)
         with mock.patch.object(plots.subprocess, "run", return_value=missed):
             with contextlib.redirect_stdout(io.StringIO()):
