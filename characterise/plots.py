@@ -2,6 +2,7 @@
 """Datasheet plots of the extracted core: S-parameters, noise figure and supply rejection."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -396,12 +397,15 @@ def main():
     corners = corner_table()
 
     if not arguments.reuse:
-        # check for matplotlib before the 25 minutes of simulation, not after them
+        # check for matplotlib before the simulations, not after them
         pyplot()
         run_dir.mkdir(parents=True, exist_ok=True)
-        for corner in CORNERS:
-            for bench in BENCHES:
-                simulate(run_dir, bench, corner)
+        # four runs of two cores each
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+            jobs = [pool.submit(simulate, run_dir, bench, corner)
+                    for corner in CORNERS for bench in BENCHES]
+            for job in jobs:
+                job.result()
 
     results = collect(run_dir, corners)
     for line in summary(results):
