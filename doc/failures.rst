@@ -310,7 +310,7 @@ added. In the same scratch runs 5 ohm left the lowest S21 at 18.22 to 18.64 dB w
 low peak moving by 16 MHz over the leads, and 20 ohm held the peaks within 2 MHz but dropped
 more than 100 mV, which the VCE window at 2.0 V cannot spare (the lowest HBT VCE with slow
 parts at 2.0 V and 100 C was 0.56 V in the record of ``make crossings``). We took 10 ohm, which drops 50 to 65 mV. The "after" figures
-are ``make supply-sweep`` of commit cff16ed, which also covers 0.01 to 3 nH at ss_cold and
+are ``make supply-sweep`` of commit 93f2874, which also covers 0.01 to 3 nH at ss_cold and
 ff_hot. At each of the three corners both peaks move by 7 MHz at most over the whole range.
 
 The benches now feed the supply through 0.03, 0.1, 0.3 and 1 nH, each with 0.5 ohm, and the

@@ -53,78 +53,81 @@ the supply through 0.5 ohm and a lead of 0.03, 0.1, 0.3 and 1 nH and take the wo
 
 ## Results
 
-The extracted figures are from `signoff run signoff/lna.toml --release` of commit 27394df,
-on Magic's extraction of the drawn core, and the model figures come from the model bench of
-the same run. The schematic figures are from `signoff sim signoff/lna.toml sparam stability
-noise psrr tran bias model --schematic` of the same commit. Each row holds at tt, ss_cold and
-ff_hot, at -40, 27 and 100 C where the row asks for temperatures. The worst column names the
-corner of the extracted figure.
+The figures are from the CI run of commit 64fe760 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/lna.toml` on Magic's extraction of the drawn core), and the model
+figures come from the model bench of the same run. Each row holds at tt, ss_cold and
+ff_hot, at -40, 27 and 100 C where the row asks for temperatures. The S-parameter,
+stability and noise rows are the worst over supply leads of 0.03, 0.1, 0.3 and 1 nH. The
+worst column names the corner of the figure.
 
-| Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
-|---|---|---|---|---|---|
-| function_tt, transient gain | at least 13 dB | 19.13 dB | 18.83 dB | | tran |
-| function | at least 13 dB | 19.13 dB | 18.83 dB | 17.48 dB (ss_cold) | tran |
-| s21 | at least 13 dB | 18.60 dB | 18.58 dB | 16.08 dB (ss_cold, 100 C) | sparam |
-| s11 | at most -8 dB | -13.76 dB | -16.14 dB | -12.23 dB (ff_hot, -40 C) | sparam |
-| k_factor | at least 1 | 3.82 | 4.23 | 2.96 (ff_hot, -40 C) | sparam |
-| b1 | at least 0 | 0.380 | 0.324 | 0.263 (ff_hot, -40 C) | sparam |
-| noise_figure, -40 to 70 C | at most 3 dB | 1.55 dB | 1.65 dB | 2.20 dB (ss_cold, 70 C) | noise |
-| noise_figure_hot, 100 C | at most 3.5 dB | | 2.04 dB | 2.38 dB (ss_cold) | noise |
-| supply_rejection | at least 30 dB | 40.7 dB | 37.2 dB | 35.0 dB (ff_hot, -40 C, 1 MHz) | psrr |
-| vce_max | at most 1.4 V | 1.225 V | 1.226 V | 1.330 V (ff_hot, -40 C) | bias |
-| vce_min, 2.0 V, -40 C | at least 0.5 V | | | 0.736 V (ss_cold) | bias |
-| startup, Ic1 20 us after the ramp | at least 2.5 mA | 5.09 mA | 5.09 mA | 3.59 mA (ss_cold) | bias |
-| supply_power | at most 25 mW | 12.69 mW | 12.69 mW | | bias |
-| s21_mismatch, 20 samples | at least 13 dB | 18.28 dB | 17.95 dB | | sparam |
-| s11_mismatch, 20 samples | at most -8 dB | -13.37 dB | -14.62 dB | | sparam |
-| iip3_3p5, model, 3.5 GHz | at least -10 dBm | | -6.41 dBm | -8.20 dBm (ss_cold) | model |
-| iip3_3p7, model, 3.7 GHz | at least -10 dBm | | -5.76 dBm | -7.58 dBm (ss_cold) | model |
-| model_gain_3p5, model against transistor S21 | at most 0.5 dB | | 0.03 dB | 0.29 dB (ss_cold) | model |
-| model_gain_3p7 | at most 0.5 dB | | 0.03 dB | 0.28 dB (ss_cold) | model |
-| noise_figure_stretch | at most 2 dB | 1.55 dB | 1.65 dB | | noise |
-| flatness_stretch | at most 1 dB | 0.67 dB | 0.29 dB | | sparam |
-| pd_current, wake_up, function_wake | | | | not built | wake, tran |
+| Row | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| function_tt, transient gain | at least 13 dB | 18.81 dB | | tran |
+| function | at least 13 dB | 18.81 dB | 17.45 dB (ss_cold) | tran |
+| s21 | at least 13 dB | 18.44 dB | 15.97 dB (ss_cold, 100 C) | sparam |
+| s11 | at most -8 dB | -16.16 dB | -12.24 dB (ff_hot, -40 C) | sparam |
+| k_factor | at least 1 | 4.24 | 2.96 (ff_hot, -40 C) | sparam |
+| b1 | at least 0 | 0.324 | 0.263 (ff_hot, -40 C) | sparam |
+| noise_figure, -40 to 70 C | at most 3 dB | 1.66 dB | 2.20 dB (ss_cold, 70 C) | noise |
+| noise_figure_hot, 100 C | at most 3.5 dB | 2.04 dB | 2.39 dB (ss_cold) | noise |
+| supply_rejection | at least 30 dB | 37.2 dB | 35.0 dB (ff_hot, -40 C, 1 MHz) | psrr |
+| vce_max | at most 1.4 V | 1.175 V | 1.330 V (ff_hot, -40 C) | bias |
+| vce_min, 2.0 V, -40 C | at least 0.5 V | | 0.736 V (ss_cold) | bias |
+| startup, Ic1 20 us after the ramp | at least 2.5 mA | 5.09 mA | 3.59 mA (ss_cold) | bias |
+| supply_power | at most 25 mW | 12.69 mW | | bias |
+| s21_mismatch, 20 samples | at least 13 dB | | 18.02 dB | sparam |
+| s11_mismatch, 20 samples | at most -8 dB | | -15.11 dB | sparam |
+| iip3_3p5, model, 3.5 GHz | at least -10 dBm | -6.39 dBm | -8.04 dBm (ss_cold) | model |
+| iip3_3p7, model, 3.7 GHz | at least -10 dBm | -5.73 dBm | -7.42 dBm (ss_cold) | model |
+| model_gain_3p5, model against transistor S21 | at most 0.5 dB | 0.044 dB | 0.044 dB (tt) | model |
+| model_gain_3p7 | at most 0.5 dB | 0.068 dB | 0.068 dB (tt) | model |
+| noise_figure_stretch | at most 2 dB | 1.66 dB | | noise |
+| flatness_stretch | at most 1 dB | 0.28 dB | | sparam |
+| pd_current, wake_up, function_wake | | | not built | wake, tran |
 
 The project adds rows of its own. They run in the same configuration.
 
-| Row | Limit | Schematic, worst | Extracted, worst | Bench |
-|---|---|---|---|---|
-| s21_peak_low, BAND low, tt | 3.4 to 3.6 GHz | 3.563 GHz | 3.506 GHz | sparam |
-| s21_peak_high, BAND high, tt | 3.6 to 3.8 GHz | 3.785 GHz | 3.716 GHz | sparam |
-| k_factor_return, Q1 emitter return 0 and 0.1 nH | at least 1 | 2.19 | 2.47 (ff_hot, -40 C, no return) | stability |
-| b1_return | at least 0 | 0.292 | 0.263 (ff_hot, -40 C) | stability |
-| vce_max_slow_hot, ss at 2.4 V and 100 C | at most 1.4 V | 1.320 V | 1.320 V | bias |
-| vce_peak, both ramps, ss and ff at 2.4 V | at most 1.6 V | 2.22 V | 2.28 V (ff_hot, -40 C), open | bias |
-| startup_mismatch, 20 samples | at least 2.5 mA | 4.67 mA | 4.33 mA | bias |
-| vce_max_mismatch, 2.4 V and 100 C | at most 1.4 V | 1.315 V | 1.318 V | bias |
-| vce_min_mismatch, 2.0 V and -40 C | at least 0.5 V | 0.705 V | 0.667 V | bias |
-| supply_rejection_mismatch, 20 samples | at least 30 dB | 40.2 dB | 36.6 dB | psrr |
-| s22_stretch (printed only) | at most -10 dB | -4.48 dB | -5.73 dB (ff_hot, -40 C); -12.55 dB at tt | sparam |
+| Row | Limit | Worst | Bench |
+|---|---|---|---|
+| s21_peak_low, BAND low, tt | 3.4 to 3.6 GHz | 3.507 GHz | sparam |
+| s21_peak_high, BAND high, tt | 3.6 to 3.8 GHz | 3.717 GHz | sparam |
+| k_factor_return, Q1 emitter return 0 and 0.1 nH | at least 1 | 2.47 (ff_hot, -40 C, no return) | stability |
+| b1_return | at least 0 | 0.263 (ff_hot, -40 C) | stability |
+| vce_max_slow_hot, ss at 2.4 V and 100 C | at most 1.4 V | 1.278 V | bias |
+| vce_peak, both ramps, ss and ff at 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), open | bias |
+| startup_mismatch, 20 samples | at least 2.5 mA | 4.64 mA | bias |
+| vce_max_mismatch, 2.4 V and 100 C | at most 1.4 V | 1.248 V | bias |
+| vce_min_mismatch, 2.0 V and -40 C | at least 0.5 V | 0.726 V | bias |
+| supply_rejection_mismatch, 20 samples | at least 30 dB | 36.9 dB | psrr |
+| model_peak_low, model against transistor S21 peak | at most 0.3 % | 0.044 % (ff_hot) | model |
+| model_peak_high | at most 0.3 % | 0.011 % (tt) | model |
+| s22_stretch (printed only) | at most -10 dB | -5.80 dB (ff_hot, -40 C); -12.16 dB at tt | sparam |
 
 The tank and the output match are centred on the extraction, whose wiring lowers both
-peaks by about 60 MHz against the schematic. At tt S22 is -12.5 dB in both bands. At the
-cap corners the tank moves by about 5 %, so S22 reaches -8.1 dB at ss_cold and -5.7 dB at
-ff_hot, and the S22 stretch goal is met at tt only. S12 is -38.3 dB or lower in both bands
-at every corner. The supply rejection has 5.0 dB of margin on the extraction since the
-supply tracks were moved away from the bias tracks (design failure notes, supply rejection
-of the extracted core).
+peaks by about 60 MHz against the schematic. At tt S22 is -12.2 dB or lower in both bands
+at every supply lead. At the cap corners the tank moves by about 5 %, so S22 reaches
+-8.0 dB at ss_cold and -5.8 dB at ff_hot, and the S22 stretch goal is met at tt only. S12
+is -38.0 dB or lower in both bands at every corner and lead. The supply rejection has
+5.0 dB of margin on the extraction, the same figure as before the tank got its own supply.
 
 ![S21, S11 and S22 of both band states at tt, ss_cold and ff_hot](doc/plots/lna_sparam.png)
 
-The curves are from `make plots` on the extracted core of commit 27394df; the datasheet
-adds the noise figure and the supply rejection.
+The curves are from `make plots` on the extracted core of commit PLOTCOMMIT with the 1 nH
+supply lead; the datasheet adds the noise figure, the supply rejection and the curves
+against the supply lead.
 
 In release mode signoff fails a row that gives no figure, and the three power-down rows
-have no bench yet, so the verdict of the release run is SIGNOFF FAIL. Each of them stands
-in signoff/pending.
+have no bench yet, so a release run gives SIGNOFF FAIL. Each of them stands in
+signoff/pending.
 
 `vce_peak` is open. Q1, Q2 and the cascode-bias diode stay at 1.50 V or less over both
 supply ramps, but the delta-VBE core and the cascode-gate copy of the base bias sit at the
 rail at near-zero current until the reference starts, about 2.2 V in the fast ramp at
 2.4 V. The design failure notes and the four attempt records, which the row names as out of
-reach, give the fixes tried and why each was taken back. The plain run of CI gives
-SIGNOFF OPEN for signoff/lna.toml, with this row and the power-down rows open, and
-signoff/lna_core.toml gives SIGNOFF PASS.
+reach, give the fixes tried and why each was taken back. The CI run of commit 64fe760
+gave SIGNOFF OPEN for signoff/lna.toml, with this row and the power-down rows open, and
+SIGNOFF PASS for signoff/lna_core.toml. It took 3614 s on a clean clone, over the
+30-minute aim (see signoff/pending).
 
 The tran bench runs two copies of the LNA. The low-band copy leaves BAND open, and its gain
 shows that the weak pull-down selects the low band. The high-band copy drives BAND to the
@@ -136,9 +139,10 @@ model/ is a small-signal model of the whole LNA in Python. It writes the nodal e
 the cascode at one frequency and solves them: Q1 and Q2 as hybrid-pi transistors (gm, Cpi,
 Cmu, rb, rE, beta, with the collector and substrate parts), the input network (Lb, Cin,
 Cex), the emitter coil and its return, the feedback resistor as a pi section, the tank (Ld
-and the bank in its band state) and the output match (Cs, Lsh). Ld ends at the VDD pin,
-which the core's decoupling and rail filter and the bench's supply lead (0.5 ohm, 1 nH)
-hold. At 3.5 GHz that node is about 0.4 - j2 ohm, enough to move the tank by 2 %. From
+and the bank in its band state) and the output match (Cs, Lsh). Ld ends at VTANK, which
+carries the tank decoupling and is fed from VDD through the 10 ohm tank feed, and VDD holds
+the rail filter and the bench's supply lead. The model runs each lead of the grid, 0.03,
+0.1, 0.3 and 1 nH with 0.5 ohm, and prints the worst. From
 that one network it gives
 
 * the gain, S21 = 2 Vout/Vs into 50 ohm;
@@ -158,43 +162,45 @@ parameters come from the netlist that signoff simulates at the same corner, the 
 core. It runs a 10 us supply ramp of the whole LNA and reads the settled node voltages and
 the currents in Le and Ld. It then simulates the Q1 and Q2 devices of the netlist at those
 voltages: their operating point gives gm, gpi, go, rb and the currents, the model card gives
-rE, the collector resistance and tF, and an AC run at the band centre gives Cpi, Cmu and Ccs
-by fitting the hybrid-pi's Im Y11, Im Y12 and Im Y22. It stops when the devices' currents
+rE, the collector resistance and tF at each device's own temperature, and an AC run at the
+band centre gives Cpi and Cmu by fitting the hybrid-pi's Im Y11 and Im Y12. Q2's output
+capacitance comes from its operating point, and Ccs is the rest of it. It stops when the devices' currents
 differ from the coil currents by more than 2 %. Each passive of the signal path (Cin, Cex,
-Cs, Rfb, the Q2 base stopper, the bias feed), the tank bank with its extracted wiring and
-the VDD decoupling with the rail filter's series resistor are simulated alone at the band
-centre, in each band state. A current injected at 1 MHz into
+Cs, Rfb, the Q2 base stopper, the bias feed), the tank decoupling, the tank feed and the
+rail filter are simulated alone at the band centre, in each band state. The tank bank is
+measured as an n-port between TANK, VTANK and its own inner nets, which become nodes of
+the model, so that the losses of the snubber and the on-switch follow the frequency. A current injected at 1 MHz into
 BIAS, brought out as a port in a copy of the netlist, gives the bias network's admittance
 once the model's own branches are taken away. An AC run with the supply as the source gives
-the ripple at BIAS, CASC and TANK, and a transistor S21 at 3.5 GHz (BAND low) and 3.7 GHz
-(BAND high) closes the bench. Every AC deck checks that its operating point is the ramp's
+the ripple at BIAS, CASC and TANK, and a transistor S21 from 3.0 to 4.2 GHz in both band
+states at every lead closes the bench, for the gain at the band centres and the peaks. Every AC deck checks that its operating point is the ramp's
 within 5 mV, because ngspice quietly falls back to a transient when an operating point
 fails. The parameters go to model_parameters.json in the run folder and are read back
 through the checking reader before the model runs. Nothing is shared with the other benches.
 
-The model bench of the release run (extracted core) gives:
+The model bench of the CI run of commit 64fe760 (extracted core) gives, at the 1 nH lead:
 
-| Corner | Gain, model / transistor S21, 3.5 GHz | 3.7 GHz | IIP3, model, 3.5 / 3.7 GHz | NF, model, 3.5 / 3.7 GHz | Supply rejection, model |
-|---|---|---|---|---|---|
-| tt | 18.90 / 18.87 dB | 19.25 / 19.22 dB | -6.41 / -5.76 dBm | 1.45 / 1.50 dB | 38.6 dB |
-| ss_cold | 17.81 / 17.52 dB | 18.26 / 17.98 dB | -8.20 / -7.58 dBm | 1.24 / 1.30 dB | 36.1 dB |
-| ff_hot | 18.83 / 18.99 dB | 19.27 / 19.41 dB | -4.44 / -3.73 dBm | 1.65 / 1.68 dB | 40.1 dB |
+| Corner | Gain, model / transistor S21, 3.5 GHz | 3.7 GHz | S21 peak error, low / high | IIP3, model, 3.5 / 3.7 GHz | NF, model, 3.5 / 3.7 GHz | Supply rejection, model |
+|---|---|---|---|---|---|---|
+| tt | 18.90 / 18.86 dB | 19.28 / 19.22 dB | 0.033 / 0.011 % | -6.39 / -5.73 dBm | 1.46 / 1.50 dB | 38.7 dB |
+| ss_cold | 17.54 / 17.50 dB | 18.03 / 17.97 dB | 0.025 / 0.009 % | -8.04 / -7.41 dBm | 1.24 / 1.30 dB | 36.3 dB |
+| ff_hot | 19.04 / 19.01 dB | 19.49 / 19.43 dB | 0.043 / 0.009 % | -4.52 / -3.80 dBm | 1.66 / 1.69 dB | 40.2 dB |
 
-Against the transistors (noise and psrr benches of `make plots` on the extracted core of
-commit 27394df, each corner at its own temperature) the model's noise figure reads 0.07 to
-0.19 dB low at the band centres and its supply rejection 0.4 to 2.0 dB high (psrr bench
-37.2, 35.7 and 38.1 dB at tt, ss_cold and ff_hot). The transistor two-tone run (`make
-iip3`, 1 MHz spacing) was last run on the extracted core of commit ec8e443, before the tank
-and output match were resized, and gave -5.88 / -5.00 dBm at tt, -7.73 / -7.07 dBm at
-ss_cold and -3.94 / -2.40 dBm at ff_hot, within 0.6 dB of the model bench of that core. One bench
-run takes about 80 s of CPU at each corner. The datasheet has the comparison in full.
+The model's noise figure reads 0.06 to 0.19 dB low against the noise bench at the band
+centres (datasheet, model and transistors), and its supply rejection 0.6 to 2.0 dB high
+against the psrr bench of the same run (37.2, 35.7 and 38.2 dB at tt, ss_cold and ff_hot,
+each at its own temperature).
+The transistor two-tone run (`make iip3`, 1 MHz spacing) was last run on the extracted core
+of commit ec8e443, before the tank and output match were resized, and gave -5.88 / -5.00 dBm
+at tt, -7.73 / -7.07 dBm at ss_cold and -3.94 / -2.40 dBm at ff_hot, within 0.6 dB of the
+model bench of that core. The datasheet has the comparison in full.
 
 Two planted circuit faults in signoff/lna.toml check that the rows can fail. In
 `cex_unit_slip` Cex is typed as 1.8 um squares for 18 um; the layout is rebuilt from the
-netlists, and the model's IIP3 at 3.5 GHz falls to -13.46 dBm at ss_cold, which fails
+netlists, and the model's IIP3 at 3.5 GHz falls to -13.80 dBm at ss_cold, which fails
 iip3_3p5. In `emitter_coil_decimal` Le is typed as 2n for 0.2n in lna.spice, and the
-transient gain at tt falls to 6.54 dB, which fails function_tt. Both were caught in the
-release run. The planted layout fault of signoff/lna_core.toml is caught by LVS.
+transient gain at tt falls to 6.76 dB, which fails function_tt. Both were caught in the
+CI run of commit 64fe760. The planted layout fault of signoff/lna_core.toml is caught by LVS.
 
 ## The drawn core
 
@@ -279,7 +285,7 @@ changes of its run. They run on the schematic, except `make iip3`, `make supply-
 | `make feedback-sweep` | K and mu from 0.1 to 6 GHz against the OUT-to-IN resistor, 1.12 to 8 kohm, tt | K passes 1 near 1.73 kohm (low) and 1.84 kohm (high), the design uses 6.5 kohm (K 3.82, BAND high) |
 | `make blocks` | block decks of both biases at tt: power-up, supply tones and the AC loop gain of each local loop | Ic1 5.15 mA, base-bias path 41.4 to 56.3 dB from 1 to 100 MHz, reference loop -9.3 dB, Qr loop 101 degrees of margin, cascode-bias loop 108 degrees, supply to CASC 0.026 at 1 MHz |
 | `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every locked row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); the peak rows, flatness and S22 miss at the crossings with fast passives, as at ff_hot; lowest VCE at slow, hot, 2.0 V is 0.564 V; run on commit 4a7da3a |
-| `make supply-sweep` | both states' peak, lowest in-band S21, flatness, S22 and K against the supply lead, 0.01 to 3 nH, extracted core at tt, ss_cold and ff_hot | peaks move by 7 MHz at most over the range at each corner; at tt lowest S21 18.44 dB and S22 -12.73 dB or lower; doc/plots/lna_supply_sweep.png; run on commit cff16ed |
+| `make supply-sweep` | both states' peak, lowest in-band S21, flatness, S22 and K against the supply lead, 0.01 to 3 nH, extracted core at tt, ss_cold and ff_hot | peaks move by 7 MHz at most over the range at each corner; at tt lowest S21 18.44 dB and S22 -12.73 dB or lower; doc/plots/lna_supply_sweep.png; run on commit 93f2874 |
 | `make layout-plot` | picture of the drawn core | doc/plots/lna_core_layout.png |
 | `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png, run on commit 27394df's core in 28 min of wall time; S21 peaks 3.506 and 3.716 GHz at tt, 3.356 and 3.558 GHz at ss_cold, 3.674 and 3.892 GHz at ff_hot |
 

@@ -81,77 +81,72 @@ the worst, and the power-up, transient and supply-rejection testbenches use 1 nH
 and ff_hot. Over that range each state's peak moves by 7 MHz at most at every corner, and
 at tt the lowest in-band S21 stays within 18.44 to 18.64 dB (BAND low) and 18.85 to
 19.01 dB (BAND high), flatness within 0.23 to 0.29 dB and S22 at -12.73 dB or lower
-(characterise/supply_sweep.txt, commit cff16ed).
+(characterise/supply_sweep.txt, commit 93f2874).
 
 ![S21 peak and lowest in-band S21 against the supply lead](plots/lna_supply_sweep.png)
 
 ## Performance
 
-Every figure names its source. "Extracted" is `signoff run signoff/lna.toml --release` of
-commit 27394df: every testbench on Magic's capacitance extraction of the drawn core, with the
-lumped coils of lna/lna.spice. "Model" is the model bench of the same run (python3 -m
-model.bench), whose parameters come from that extracted netlist at the same corner.
-"Schematic" is `signoff sim signoff/lna.toml sparam stability noise psrr tran bias model
---schematic` of the same commit. Each row holds at tt, ss_cold and ff_hot, and at -40, 27 and
-100 C where the row names temperatures. The worst column gives the corner of the worst
-figure; an empty cell was not read out of the run.
+Every figure names its source. "Extracted" is the CI run of commit 64fe760 (`.ci/run` on a
+clean clone, `signoff run signoff/lna.toml`): every testbench on Magic's capacitance
+extraction of the drawn core, with the lumped coils of lna/lna.spice. "Model" is the model
+bench of the same run (python3 -m model.bench), whose parameters come from that extracted
+netlist at the same corner. Each row holds at tt, ss_cold and ff_hot, and at -40, 27 and
+100 C where the row names temperatures. The S-parameter, stability and noise rows are the
+worst over supply leads of 0.03, 0.1, 0.3 and 1 nH. The worst column gives the corner of
+the worst figure, and an empty cell was not read out of the run.
 
 | Parameter | Limit | Typical (tt) | Worst | Source |
 |---|---|---|---|---|
-| S21, across the selected band, both states | at least 13 dB | 18.58 dB | 16.08 dB (ss_cold, 100 C) | extracted |
-| S11, across the selected band | at most -8 dB | -16.14 dB | -12.23 dB (ff_hot, -40 C) | extracted |
-| Noise figure, -40 to 70 C | at most 3.0 dB | 1.65 dB | 2.20 dB (ss_cold, 70 C) | extracted |
-| Noise figure at 100 C | at most 3.5 dB | 2.04 dB | 2.38 dB (ss_cold) | extracted |
-| Rollett K, 0.1 to 20 GHz | above 1 | 4.23 | 2.96 (ff_hot, -40 C) | extracted |
+| S21, across the selected band, both states | at least 13 dB | 18.44 dB | 15.97 dB (ss_cold, 100 C) | extracted |
+| S11, across the selected band | at most -8 dB | -16.16 dB | -12.24 dB (ff_hot, -40 C) | extracted |
+| Noise figure, -40 to 70 C | at most 3.0 dB | 1.66 dB | 2.20 dB (ss_cold, 70 C) | extracted |
+| Noise figure at 100 C | at most 3.5 dB | 2.04 dB | 2.39 dB (ss_cold) | extracted |
+| Rollett K, 0.1 to 20 GHz | above 1 | 4.24 | 2.96 (ff_hot, -40 C) | extracted |
 | B1, 0.1 to 20 GHz | above 0 | 0.324 | 0.263 (ff_hot, -40 C) | extracted |
-| Supply rejection, (dV/V)/(dIc/Ic), 1 to 100 MHz | at least 30 dB | 37.19 dB | 34.97 dB (ff_hot, -40 C, 1 MHz) | extracted |
-| IIP3 at 3.5 GHz (BAND low), two -30 dBm tones 1 MHz apart | at least -10 dBm | -6.41 dBm | -8.20 dBm (ss_cold) | model |
-| IIP3 at 3.7 GHz (BAND high) | at least -10 dBm | -5.76 dBm | -7.58 dBm (ss_cold) | model |
-| Model gain against transistor S21, 3.5 GHz | at most 0.5 dB | 0.03 dB | 0.29 dB (ss_cold) | model and extracted |
-| Model gain against transistor S21, 3.7 GHz | at most 0.5 dB | 0.03 dB | 0.28 dB (ss_cold) | model and extracted |
+| Supply rejection, (dV/V)/(dIc/Ic), 1 to 100 MHz | at least 30 dB | 37.20 dB | 34.97 dB (ff_hot, -40 C, 1 MHz) | extracted |
+| IIP3 at 3.5 GHz (BAND low), two -30 dBm tones 1 MHz apart | at least -10 dBm | -6.39 dBm | -8.04 dBm (ss_cold) | model |
+| IIP3 at 3.7 GHz (BAND high) | at least -10 dBm | -5.73 dBm | -7.42 dBm (ss_cold) | model |
+| Model gain against transistor S21, 3.5 GHz | at most 0.5 dB | 0.04 dB | 0.04 dB (tt) | model and extracted |
+| Model gain against transistor S21, 3.7 GHz | at most 0.5 dB | 0.07 dB | 0.07 dB (tt) | model and extracted |
 | Supply power | at most 25 mW at tt | 12.69 mW | | extracted |
-| Transient gain, power-up then a tone at each band centre | at least 13 dB | 18.83 dB | 17.48 dB (ss_cold) | extracted |
+| Transient gain, power-up then a tone at each band centre | at least 13 dB | 18.81 dB | 17.45 dB (ss_cold) | extracted |
 | DC collector-emitter voltage, every HBT, 2.4 V | at most 1.4 V | | 1.330 V (ff_hot, -40 C) | extracted |
 | DC collector-emitter voltage, every HBT, 2.0 V and -40 C | at least 0.5 V | | 0.736 V (ss_cold) | extracted |
 | Q1 collector current 20 us after a 10 us ramp | at least 2.5 mA | 5.09 mA | 3.59 mA (ss_cold) | extracted |
-| S21 over 20 mismatch samples, tt | at least 13 dB | | 17.95 dB | extracted |
-| S11 over 20 mismatch samples, tt | at most -8 dB | | -14.62 dB | extracted |
-| Noise figure, stretch goal | at most 2.0 dB at tt | 1.65 dB | | extracted |
-| Gain flatness in each band, stretch goal | at most 1 dB at tt | 0.29 dB | | extracted |
+| S21 over 20 mismatch samples, tt | at least 13 dB | | 18.02 dB | extracted |
+| S11 over 20 mismatch samples, tt | at most -8 dB | | -15.11 dB | extracted |
+| Noise figure, stretch goal | at most 2.0 dB at tt | 1.66 dB | | extracted |
+| Gain flatness in each band, stretch goal | at most 1 dB at tt | 0.28 dB | | extracted |
 | Power-down current, wake-up time, gain 2 us after wake-up | 10 uA, 2 us, 13 dB | not built | | |
 
 The project adds rows of its own in the same run:
 
 | Parameter | Limit | Worst | Source |
 |---|---|---|---|
-| S21 peak, BAND low, tt | 3.4 to 3.6 GHz | 3.506 GHz | extracted |
-| S21 peak, BAND high, tt | 3.6 to 3.8 GHz | 3.716 GHz | extracted |
+| S21 peak, BAND low, tt, farthest from the band centre over the leads | 3.4 to 3.6 GHz | 3.507 GHz | extracted |
+| S21 peak, BAND high, tt | 3.6 to 3.8 GHz | 3.717 GHz | extracted |
 | K with the Q1 emitter return at 0 and 0.1 nH | above 1 | 2.47 (ff_hot, -40 C, no return) | extracted |
 | B1 with the Q1 emitter return at 0 and 0.1 nH | above 0 | 0.263 (ff_hot, -40 C) | extracted |
-| DC collector-emitter voltage, slow HBTs at 2.4 V and 100 C | at most 1.4 V | 1.320 V | extracted |
+| DC collector-emitter voltage, slow HBTs at 2.4 V and 100 C | at most 1.4 V | 1.278 V | extracted |
 | Peak collector-emitter voltage during both supply ramps, 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), not met | extracted |
-| Q1 current after the ramp, 20 mismatch samples | at least 2.5 mA | 4.33 mA | extracted |
-| DC collector-emitter voltage at 2.4 V and 100 C, 20 samples | at most 1.4 V | 1.318 V | extracted |
-| DC collector-emitter voltage at 2.0 V and -40 C, 20 samples | at least 0.5 V | 0.667 V | extracted |
-| Supply rejection, 20 samples | at least 30 dB | 36.59 dB | extracted |
-| S22 across the selected band, stretch | at most -10 dB | -12.55 dB at tt; -5.73 dB (ff_hot, -40 C), missed at the cap corners | extracted |
+| Q1 current after the ramp, 20 mismatch samples | at least 2.5 mA | 4.64 mA | extracted |
+| DC collector-emitter voltage at 2.4 V and 100 C, 20 samples | at most 1.4 V | 1.248 V | extracted |
+| DC collector-emitter voltage at 2.0 V and -40 C, 20 samples | at least 0.5 V | 0.726 V | extracted |
+| Supply rejection, 20 samples | at least 30 dB | 36.87 dB | extracted |
+| Model S21 peak against the transistors, BAND low | at most 0.3 % | 0.044 % (ff_hot) | model and extracted |
+| Model S21 peak against the transistors, BAND high | at most 0.3 % | 0.011 % (tt) | model and extracted |
+| S22 across the selected band, stretch | at most -10 dB | -12.16 dB at tt; -5.80 dB (ff_hot, -40 C), missed at the cap corners | extracted |
 
-The schematic gives, at tt, S21 18.60 dB, S11 -13.76 dB, flatness 0.67 dB, noise figure
-1.55 dB and supply rejection 40.7 dB, with the peaks at 3.563 and 3.785 GHz, and at worst
-S21 16.82 dB, S11 -9.87 dB, K 2.66 and S22 -4.48 dB. The drawn wiring lowers both peaks by
-about 60 MHz, and the tank and the output match are centred on the extraction, not on the
-schematic.
-
-S12 is -38.3 dB or lower in both bands at every corner and temperature. S22 is -12.55 dB at
-tt (-12.07 dB at 100 C). The cap corners move the tank by about 5 %, so S22 reaches
--8.07 dB at ss_cold and -5.73 dB at ff_hot (-40 C); the stretch goal of -10 dB is met at tt
+S12 is -38.0 dB or lower in both bands at every corner, temperature and lead. S22 is
+-12.16 dB or lower at tt. The cap corners move the tank by about 5 %, so S22 reaches
+-8.00 dB at ss_cold and -5.80 dB at ff_hot (-40 C); the stretch goal of -10 dB is met at tt
 only. The 50 ohm load is still driven with at least 13 dB of gain at every corner.
 
-The supply tracks of the core were moved away from the bias tracks in commit 27394df (design
-failure notes, supply rejection of the extracted core). At ff_hot and -40 C the supply
-rejection at 1, 3, 10, 30 and 100 MHz went from 33.16, 35.32, 30.56, 30.80 and 33.33 dB to
-34.97, 44.27, 39.38, 40.17 and 53.75 dB (signoff sim of the psrr bench on the extraction, before
-and after the change).
+At ff_hot and -40 C the supply rejection at 1, 3, 10, 30 and 100 MHz is 34.97, 44.25,
+39.38, 40.02 and 51.18 dB, and its worst is the same as before the tank got its own supply
+(34.97 dB). The 1 MHz tone is set inside the base bias (design failure notes, supply
+rejection of the extracted core).
 
 ## Linearity
 
@@ -164,69 +159,56 @@ since, and `make iip3` was not rerun on the present core.
 
 | Corner | 3.5 GHz, model | 3.5 GHz, two-tone | 3.7 GHz, model | 3.7 GHz, two-tone |
 |---|---|---|---|---|
-| tt | -6.41 dBm | -5.88 dBm (ec8e443) | -5.76 dBm | -5.00 dBm (ec8e443) |
-| ss_cold | -8.20 dBm | -7.73 dBm (ec8e443) | -7.58 dBm | -7.07 dBm (ec8e443) |
-| ff_hot | -4.44 dBm | -3.94 dBm (ec8e443) | -3.73 dBm | -2.40 dBm (ec8e443) |
+| tt | -6.39 dBm | -5.88 dBm (ec8e443) | -5.73 dBm | -5.00 dBm (ec8e443) |
+| ss_cold | -8.04 dBm | -7.73 dBm (ec8e443) | -7.42 dBm | -7.07 dBm (ec8e443) |
+| ff_hot | -4.52 dBm | -3.94 dBm (ec8e443) | -3.80 dBm | -2.40 dBm (ec8e443) |
 
-The model figures are from the model bench of the release run of commit 27394df, the
+The model figures are from the model bench of the CI run of commit 64fe760 (worst supply
+lead), the
 two-tone figures from `make iip3` of commit ec8e443's netlists (characterise/iip3.txt),
 which took 72 to 74 minutes of CPU a case. On that earlier core the model bench gave -5.81 /
 -5.14 dBm at tt, -7.97 / -7.35 dBm at ss_cold and -3.38 / -2.61 dBm at ff_hot, within
 0.6 dB of the two-tone run. The present core's higher tank and output-match gain brings the
-model's IIP3 down by 0.2 to 1.1 dB; the worst is 1.8 dB above the limit of -10 dBm. The
+model's IIP3 down by 0.1 to 1.2 dB; the worst is 1.96 dB above the limit of -10 dBm. The
 output 1 dB compression point was not simulated.
 
 ## Noise figure and supply rejection, model and transistors
 
 The model prints its noise figure and supply rejection beside the transistor figures. Its
-noise figure is at the band centre, the transistor figure at the same frequency is read
-from the noise testbench of `make plots`, and the transistor supply rejection is the lowest
-tone of the psrr testbench of `make plots` at the corner's own temperature (both run on the
-extracted core of commit 27394df).
+noise figure is at the band centre, and the transistor figure at the same frequency is read
+from the spectra of the noise testbench. The transistor supply rejection is the lowest tone
+of the psrr testbench at the corner's own temperature. Every figure is from the CI run of
+commit 64fe760 on the extraction, at the worst supply lead.
 
 | Corner | NF 3.5 GHz, model | NF 3.5 GHz, transistors | NF 3.7 GHz, model | NF 3.7 GHz, transistors | Supply rejection, model | Supply rejection, transistors |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 1.45 dB | 1.56 dB | 1.50 dB | 1.61 dB | 38.6 dB | 37.2 dB |
-| ss_cold, -40 C | 1.24 dB | 1.42 dB | 1.30 dB | 1.49 dB | 36.1 dB | 35.7 dB |
-| ff_hot, 100 C | 1.65 dB | 1.72 dB | 1.68 dB | 1.76 dB | 40.1 dB | 38.1 dB |
+| tt, 27 C | 1.46 dB | 1.56 dB | 1.50 dB | 1.61 dB | 38.7 dB | 37.2 dB |
+| ss_cold, -40 C | 1.24 dB | 1.42 dB | 1.30 dB | 1.49 dB | 36.3 dB | 35.7 dB |
+| ff_hot, 100 C | 1.66 dB | 1.72 dB | 1.69 dB | 1.76 dB | 40.2 dB | 38.2 dB |
 
-The model reads 0.07 to 0.19 dB of noise figure low. It leaves out the noise of the base-bias
-devices behind the feed resistor and of the HBTs' collector and substrate resistances. Its
-supply rejection is the lowest over 1, 3.2, 10, 32 and 100 MHz and is 0.4 to 2.0 dB
-optimistic against the psrr testbench. The model has no self-heating, which the testbench's
-transient includes.
-
-The model's gain agrees with the transistor S21 of its own bench within 0.29 dB at every
-corner (model bench of the release run of commit 27394df):
-
-| Corner | Model gain 3.5 GHz | Transistor S21 3.5 GHz | Model gain 3.7 GHz | Transistor S21 3.7 GHz |
-|---|---|---|---|---|
-| tt | 18.90 dB | 18.87 dB | 19.25 dB | 19.22 dB |
-| ss_cold | 17.81 dB | 17.52 dB | 18.26 dB | 17.98 dB |
-| ff_hot | 18.83 dB | 18.99 dB | 19.27 dB | 19.41 dB |
-
-The error is largest at ss_cold, where the resistors and capacitors sit at their worst case
-and the model's tank resonates about 0.9 % above the transistors'. A scratch comparison put
-the difference in Q2's output capacitance, 13.6 fF in the model's hybrid-pi against 25.0 fF
-of the device's common-base output; the fit was left as it is, inside the limit.
+The model reads 0.06 to 0.19 dB of noise figure low. It leaves out the noise of the
+base-bias devices behind the feed resistor and of the HBTs' collector and substrate
+resistances. Its supply rejection is the lowest over 1, 3.2, 10, 32 and 100 MHz and is 0.6
+to 2.0 dB optimistic against the psrr testbench. The model has no thermal dynamics, which
+the testbench's transient includes.
 
 The model takes the re, rbx and rcx of both cascode devices at each device's own
-temperature, the ambient plus its self-heating, by the card's law R (T/TNOM)^X, and Q2's
-output capacitance from its operating point. The comparison at the cold and hot corners
-below is the worst supply lead, model bench against the sparam and noise testbenches at the
-band centre, all on the extraction (scratch `signoff sim` runs at ss_cold and ff_hot with
-the model of commit 27e95ab on the core of commit 4a7da3a).
+temperature, the ambient plus its self-heating, by the card's law R (T/TNOM)^X. Q2's
+output capacitance comes from its operating point, and the tank bank enters as an n-port
+with its inner nets, so that its losses follow the frequency. Against the transistor S21
+of its own bench, over the four supply leads of the same run, the model's gain is high by
+0.03 to 0.07 dB and its S21 peak lies within 0.044 %:
 
-| Corner | State | Model gain less transistor S21 | NF, model | NF, transistors |
-|---|---|---|---|---|
-| ss_cold, -40 C | low, 3.5 GHz | +0.041 dB | 1.244 dB | 1.418 dB |
-| ss_cold, -40 C | high, 3.7 GHz | +0.060 dB | 1.298 dB | 1.487 dB |
-| ff_hot, 100 C | low, 3.5 GHz | +0.034 dB | 1.660 dB | 1.719 dB |
-| ff_hot, 100 C | high, 3.7 GHz | +0.064 dB | 1.694 dB | 1.758 dB |
+| Corner | Model gain 3.5 GHz | Transistor S21 3.5 GHz | Model gain 3.7 GHz | Transistor S21 3.7 GHz | Peak error, low / high |
+|---|---|---|---|---|---|
+| tt, 27 C | 18.90 dB | 18.86 dB | 19.28 dB | 19.22 dB | 0.035 / 0.011 % |
+| ss_cold, -40 C | 17.54 dB | 17.50 dB | 18.03 dB | 17.97 dB | 0.027 / 0.009 % |
+| ff_hot, 100 C | 19.04 dB | 19.01 dB | 19.49 dB | 19.43 dB | 0.044 / 0.009 % |
 
-The model's S21 peak lies within 0.035 % of the transistors' at tt and within 0.044 % at
-the other corners in the same runs, and the own rows ``model_peak_low`` and
-``model_peak_high`` hold it to 0.3 %.
+The gains are at the 1 nH lead, and the peak errors are the worst lead. Before these two
+changes the model's tank resonated 0.5 to 0.9 % above the transistors' and the gain was
+off by up to 0.29 dB at ss_cold (design failure notes, model S21 peak above the
+transistor's).
 
 ## Supply power
 
@@ -236,19 +218,20 @@ the other corners in the same runs, and the own rows ``model_peak_low`` and
 | ss_cold | 2.0 V | -40 C | 3.59 mA | 8.14 mW |
 | ff_hot | 2.4 V | 100 C | 7.07 mA | 19.21 mW |
 
-The figures are the bias testbench of the release run, averaged over the settled end of a
+The figures are the bias testbench of the CI run of commit 64fe760, averaged over the settled end of a
 10 us supply ramp. The specification limits the power to 25 mW at tt only.
 
 ## Area
 
 | Figure | Value | Source |
 |---|---|---|
-| Core area | 335,465 um2, about 516 by 650 um | signoff's LVS figure, `signoff run signoff/lna_core.toml --release` on the layout of commit 27394df |
-| MIM area | 37,011 um2, 21 % of the 174,800 um2 that rule MIM.gR allows a whole chip | KLayout's merged area of the MIM layer of the same layout |
+| Core area | 335,465 um2, about 516 by 650 um | signoff's LVS figure, `signoff run signoff/lna_core.toml` in the CI run of commit 64fe760 |
+| MIM area | 37,011 um2, 21 % of the 174,800 um2 that rule MIM.gR allows a whole chip | KLayout's merged area of the MIM layer of the same layout (make layout) |
 | Extracted wiring capacitance | 16.5 pF | signoff's extraction figure of the same run |
 
-The core holds the HBTs, both biases, the switch bank, the rail filter and the supply
-decoupling. The four coils are off the core. The core passes the kit's KLayout DRC with the
+The core holds the HBTs, both biases, the switch bank, the rail filter, the tank feed and
+the tank decoupling. The 10 ohm feed sits above the decoupling in space that was empty, so
+the core did not grow. The four coils are off the core. The core passes the kit's KLayout DRC with the
 recommended rules and netgen's LVS, and the project's own scripts for rule LU.b and the
 wide-metal spacing rules find no violation (`make rule-check`).
 
