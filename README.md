@@ -112,7 +112,7 @@ is -38.0 dB or lower in both bands at every corner and lead. The supply rejectio
 
 ![S21, S11 and S22 of both band states at tt, ss_cold and ff_hot](doc/plots/lna_sparam.png)
 
-The curves are from `make plots` on the extracted core of commit PLOTCOMMIT with the 1 nH
+The curves are from `make plots` on the extracted core of commit e70045b with the 1 nH
 supply lead; the datasheet adds the noise figure, the supply rejection and the curves
 against the supply lead.
 
@@ -204,11 +204,11 @@ CI run of commit 64fe760. The planted layout fault of signoff/lna_core.toml is c
 
 ## The drawn core
 
-`signoff run signoff/lna_core.toml --release` judges the same layout on its own: the kit's
-KLayout DRC with the recommended rules, the netgen LVS match, the extraction, and the
-locked row core_s21, the extracted core with the lumped coils of lna.spice. Run on the
-layout of commit 27394df (whose drawing the later commits leave unchanged) it gives SIGNOFF
-PASS, with core_s21 at 16.08 dB at worst (ss_cold, 100 C). A planted layout fault (the cascode-base
+`signoff run signoff/lna_core.toml` judges the same layout on its own: the kit's KLayout
+DRC with the recommended rules, the netgen LVS match, the extraction, and the locked row
+core_s21, the extracted core with the lumped coils of lna.spice over the supply-lead grid.
+In the CI run of commit 64fe760 it gives SIGNOFF PASS, with core_s21 at 15.97 dB at worst
+(ss_cold, 100 C). A planted layout fault (the cascode-base
 decoupling strapped to VSS instead of CGND, tests/faults) is caught by LVS.
 
 | Figure | Value |
@@ -218,7 +218,7 @@ decoupling strapped to VSS instead of CGND, tests/faults) is caught by LVS.
 | Extracted wiring capacitance, signoff's extraction figure | 16.5 pF |
 
 Bias decoupling is hv NMOS gate capacitance: the two-pole filter of the cascode base
-(95,400 um2 of gate) and the rail filter. MIM stays on the RF nodes, the supply decoupling
+(95,400 um2 of gate) and the rail filter. MIM stays on the RF nodes, the tank decoupling
 and the base-bias filter. The Q1 and Qr units share one row in one orientation, the
 delta-VBE pair is a common-centroid grid of eight units around one, R_f and 10 R_f are
 interleaved strips of one width, and the PMOS mirror fingers are interdigitated.
@@ -287,7 +287,7 @@ changes of its run. They run on the schematic, except `make iip3`, `make supply-
 | `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every locked row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); the peak rows, flatness and S22 miss at the crossings with fast passives, as at ff_hot; lowest VCE at slow, hot, 2.0 V is 0.564 V; run on commit 4a7da3a |
 | `make supply-sweep` | both states' peak, lowest in-band S21, flatness, S22 and K against the supply lead, 0.01 to 3 nH, extracted core at tt, ss_cold and ff_hot | peaks move by 7 MHz at most over the range at each corner; at tt lowest S21 18.44 dB and S22 -12.73 dB or lower; doc/plots/lna_supply_sweep.png; run on commit 93f2874 |
 | `make layout-plot` | picture of the drawn core | doc/plots/lna_core_layout.png |
-| `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png, run on commit 27394df's core in 28 min of wall time; S21 peaks 3.506 and 3.716 GHz at tt, 3.356 and 3.558 GHz at ss_cold, 3.674 and 3.892 GHz at ff_hot |
+| `make plots` | sparam, noise and psrr benches on the extracted core at tt, ss_cold and ff_hot, drawn at the 1 nH lead | doc/plots/lna_sparam.png, lna_noise.png, lna_psrr.png, run on commit e70045b in 18 min of wall time; S21 peaks 3.50 and 3.71 GHz at tt, 3.35 and 3.56 GHz at ss_cold, 3.68 and 3.89 GHz at ff_hot |
 
 ## Documents
 

@@ -239,8 +239,9 @@ wide-metal spacing rules find no violation (`make rule-check`).
 
 ## Curves
 
-The curves come from `make plots`, which simulates the sparam, noise and psrr testbenches
-on the extracted core at tt, ss_cold and ff_hot, each at its own supply and temperature.
+The curves come from `make plots` of commit e70045b, which simulates the sparam, noise and
+psrr testbenches on the extracted core at tt, ss_cold and ff_hot, each at its own supply
+and temperature, and draws them at the 1 nH supply lead.
 
 ![S21, S11 and S22](plots/lna_sparam.png)
 
@@ -248,17 +249,15 @@ on the extracted core at tt, ss_cold and ff_hot, each at its own supply and temp
 
 ![Supply rejection](plots/lna_psrr.png)
 
-At tt each band state peaks inside its own band, at 3.506 GHz (BAND low) and 3.716 GHz
-(BAND high), and S21 varies by 0.29 dB across the band. The cap corners move both peaks by
-about 5 %: to 3.356 and 3.558 GHz at ss_cold (flatness 1.06 dB at -40 C) and to 3.674 and
-3.892 GHz at ff_hot (1.85 dB at -40 C), where the lowest in-band gain is still 16.08 and
-17.93 dB. S22 has its dip at the tank's resonance, -12.5 dB across the band at tt, and
-follows the tank at the cap corners (-8.1 dB at ss_cold, -5.8 dB at ff_hot). S11 stays
-below -12 dB in both states at every corner. The noise figure rises with frequency and with
-temperature. The supply rejection is lowest at 1 MHz at every corner (37.2, 35.7 and
-38.1 dB at tt, ss_cold and ff_hot at their own temperatures, BAND low), where the base bias's
-own couplings set it. The per-corner figures here are the benches of `make plots` on the
-extracted core of commit 27394df.
+At tt each band state peaks inside its own band, at 3.50 GHz (BAND low) and 3.71 GHz (BAND
+high), and the lowest in-band S21 is 18.58 and 18.97 dB. The cap corners move both peaks by
+about 5 %, to 3.35 and 3.56 GHz at ss_cold (-40 C) and to 3.68 and 3.89 GHz at ff_hot
+(100 C), where the lowest in-band gain is still 16.84 and 17.96 dB. S22 has its dip at the
+tank's resonance and follows the tank at the cap corners. S11 stays below -12 dB in both
+states at every corner. The noise figure rises with frequency and with temperature, to
+1.65 dB at tt, 1.54 dB at ss_cold and 1.79 dB at ff_hot across the bands. The supply
+rejection is lowest at 1 MHz at every corner (37.20, 35.68 and 38.21 dB at tt, ss_cold and
+ff_hot at their own temperatures, BAND low), where the base bias's own couplings set it.
 
 ## Where the design differs from the specification's wording
 
