@@ -272,7 +272,7 @@ ff_hot at their own temperatures, BAND low), where the base bias's own couplings
 * **MOS gate capacitance in place of cap_cmim for bias decoupling.** The bias-rail filter is
   rsil with 20 pF of hv NMOS gate to ground, and the cascode-base filter is 95,400 um2 of hv
   NMOS gate with no MIM. Rule MIM.gR allows 174,800 um2 of MIM for a whole chip, which
-  also carries the baseband logic. MIM is kept for the RF nodes, the supply decoupling and
+  also carries the baseband logic. MIM is kept for the RF nodes, the tank decoupling and
   the base-bias filter, 37,011 um2 in all.
 * **Le above the equation's value.** The equation Le = (50 ohm - (Rb + rE))/omega_T gives
   about 0.16 nH at 5 mA with a 0.4 pF Cex (make npn-sweep). The coil is 0.2 nH because it
