@@ -7,7 +7,7 @@ LNA stability with the Q1 emitter return swept
 * not need the tighter tolerance, which the power-up transients keep.
 .option reltol=1e-3
 
-* supplies through 0.5 ohm and a lead, swept below
+* supplies through 0.5 ohm and a series inductance, swept below
 Vsupply_low supply_low 0 {vdd}
 Rlead_low supply_low lead_low 0.5
 Llead_low lead_low vdd_low 1n

@@ -29,7 +29,7 @@ BENCHES = ("sparam", "noise", "psrr")
 STATES = ("low", "high")
 
 SPARAM_SPAN = (3.0e9, 4.2e9)
-# curves at the bond-wire lead; make supply-sweep plots the peaks against the lead
+# curves at the bond-wire inductance; make supply-sweep plots the peaks against it
 PLOT_LEAD = "1n"
 BAND_EDGES = (3.4e9, 3.6e9, 3.8e9)
 S21_MIN_DB = 13.0

@@ -264,7 +264,7 @@ returned through that decoupling in series with whatever inductance fed the supp
 bench fed the supply through 1 nH, where the pair resonates near 1 GHz and the return looks
 like a short at 3.6 GHz. With a short lead the pair resonates in band (81 pH gives 3.6 GHz)
 and puts several ohms of reactance and loss in series with Ld. On the extracted core of
-commit b574906 at tt, scratch copies of the sparam bench with the lead swept gave:
+commit b574906 at tt, scratch copies of the sparam bench with the supply inductance swept gave:
 
 .. list-table::
    :header-rows: 1

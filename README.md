@@ -47,7 +47,7 @@ neither of which a capacitance extraction can see.
 Ld's cold end returns to VTANK, the tank's own supply inside the core, which carries 24 pF
 of decoupling and is fed from VDD through 10 ohm. The tank's return therefore does not
 depend on how the die's supply is fed. The S-parameter, stability and noise benches feed
-the supply through 0.5 ohm and a lead of 0.03, 0.1, 0.3 and 1 nH and take the worst, and
+the supply through 0.5 ohm and 0.03, 0.1, 0.3 or 1 nH of series inductance and take the worst, and
 `make supply-sweep` records 0.01 to 3 nH at tt, ss_cold and ff_hot
 (characterise/supply_sweep.txt).
 

@@ -53,7 +53,7 @@ coils and the ground-return estimates of lna/lna.spice. Ld runs from TANK to VTA
 
 | Condition | Value |
 |---|---|
-| Supply | 2.0 to 2.4 V, 2.2 V nominal, fed through 0.5 ohm and a lead of 0.03 to 3 nH (see Supply network) |
+| Supply | 2.0 to 2.4 V, 2.2 V nominal, fed through 0.5 ohm and 0.03 to 3 nH of series inductance (see Supply network) |
 | Ambient temperature | -40 to 100 C |
 | Source and load | 50 ohm |
 | BAND | static, driven through 1 kohm in the testbenches, or left open |
@@ -77,7 +77,7 @@ biases are fed from VDD directly, as before.
 The rows are proven for a supply lead of 0.03 to 1 nH, each with 0.5 ohm in series. The
 S-parameter, stability and noise testbenches run the leads 0.03, 0.1, 0.3 and 1 nH and take
 the worst, and the power-up, transient and supply-rejection testbenches use 1 nH.
-`make supply-sweep` extends the lead from 0.01 to 3 nH on the extracted core at tt, ss_cold
+`make supply-sweep` extends the supply inductance from 0.01 to 3 nH on the extracted core at tt, ss_cold
 and ff_hot. Over that range each state's peak moves by 7 MHz at most at every corner, and
 at tt the lowest in-band S21 stays within 18.44 to 18.64 dB (BAND low) and 18.85 to
 19.01 dB (BAND high), flatness within 0.23 to 0.29 dB and S22 at -12.73 dB or lower
