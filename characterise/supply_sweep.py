@@ -20,7 +20,6 @@ BENCH = "supply_sweep"
 LEADS = ("0.01n", "0.02n", "0.03n", "0.05n", "0.08n", "0.1n", "0.15n", "0.2n", "0.3n", "0.5n",
          "1n", "2n", "3n")
 SWEEP_LINE = re.compile(r"^foreach lead( \S+)+$", re.MULTILINE)
-TIMEOUT = 1800
 
 
 def sweep_deck(text, leads=LEADS):
@@ -55,7 +54,7 @@ def run_corner(config, run_dir, corner):
     command = ["signoff", "sim", project_path(config), BENCH, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", project_path(out)]
     started = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - started
     (run_dir / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -14,6 +14,7 @@ import numpy as np
 from . import lna, parameters
 from .network import GROUND, Network, NetworkError
 from .netlist import GROUND_NETS, NetlistError, Roles, flatten, value
+from measure import SUPPLY_LEADS as BENCH_LEADS
 from measure import MeasureError
 from measure.sparam import PEAK_SPAN, PEAK_STEP, peak_frequency
 from measure.wrdata import read
@@ -31,7 +32,7 @@ COIL_Q_FREQUENCY = 3.6e9
 # largest difference of the bank's Y[i, j] and Y[j, i], against the larger diagonal
 RECIPROCITY = 1e-4
 # supply leads of the S-parameter benches, each taken at its worst
-SUPPLY_LEADS = tuple({"r": 0.5, "l": inductance} for inductance in (0.03e-9, 0.1e-9, 0.3e-9, 1e-9))
+SUPPLY_LEADS = tuple({"r": 0.5, "l": value(lead)} for lead in BENCH_LEADS)
 # The ramp, bias-feed and supply decks work below 100 MHz, where the lead's inductance is
 # immaterial; they take the longest lead.
 DECK_LEAD = SUPPLY_LEADS[-1]

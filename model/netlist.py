@@ -1,5 +1,6 @@
 """The core netlist, flattened, and the devices of each role in the model."""
 
+import decimal
 import re
 
 GROUND_NETS = {"0", "vss", "gnd"}
@@ -121,12 +122,12 @@ def value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
     if not match:
         raise NetlistError(f"not a number: {text}")
-    scales = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-              "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    exponents = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
     suffix = match.group(2)
     for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
         if suffix.startswith(key):
-            return float(match.group(1)) * scales[key]
+            # scaled in decimal, so 0.1n reads as the double nearest 1e-10
+            return float(decimal.Decimal(match.group(1)).scaleb(exponents[key]))
     return float(match.group(1))
 
 

@@ -549,6 +549,7 @@ class NetlistTest(unittest.TestCase):
     def test_numbers(self):
         for text, number in (("2.85n", 2.85e-9), ("1meg", 1e6), ("3m", 3e-3), ("-4.5e-3", -4.5e-3)):
             self.assertAlmostEqual(netlist.value(text) / number, 1.0, places=12, msg=text)
+        self.assertEqual(netlist.value("0.1n"), 1e-10)
         with self.assertRaises(netlist.NetlistError):
             netlist.value("abc")
 
