@@ -281,7 +281,7 @@ changes of its run. They run on the schematic, except `make iip3`, `make supply-
 |---|---|---|
 | `make npn-sweep` | gm/Ic, beta and fT of one npn13G2 Nx=5 unit against Ic, and the fit of the cascode noise equation and of Le from omega_T | Q1 at 5 mA: gm 137.9 mS, beta 777, fT 178 GHz (42.0 GHz with a 0.4 pF Cex), Rb + rE 7.28 ohm, cascode-equation NF 0.70 dB; rerun on commit 4a7da3a with the same figures. The sweep does not model the present Cex of 0.5 pF |
 | `make iip3` | two -30 dBm tones 1 MHz apart at 3.5 and 3.7 GHz after a power-up transient, extracted core at tt, ss_cold and ff_hot, through signoff sim | tt -5.88 / -5.00 dBm, ss_cold -7.73 / -7.07 dBm, ff_hot -3.94 / -2.40 dBm (3.5 / 3.7 GHz), run on the core of commit ec8e443 before the tank and output match were resized; the input network is unchanged since and the target was not rerun; 72 to 74 min of CPU a case |
-| `make inductance-sweep` | K and B1 against the Q1 emitter return alone, 0 to 0.5 nH, at each supply lead of 0.03 to 1 nH, ff_hot at -40 C | K 2.19 at no return with the 1 nH lead, 2.28 or more at the shorter leads, B1 0.29 or more, run on commit 7b0f6df |
+| `make inductance-sweep` | K and B1 against the Q1 emitter return alone, 0 to 0.5 nH, at each supply lead of 0.03 to 1 nH, ff_hot at -40 C | K 2.19 at no return with the 1 nH lead, 2.28 or more at the shorter leads, B1 0.29 or more, run on commit 0852a37 |
 | `make feedback-sweep` | K and mu from 0.1 to 6 GHz against the OUT-to-IN resistor, 1.12 to 8 kohm, tt | K passes 1 near 1.73 kohm (low) and 1.84 kohm (high), the design uses 6.5 kohm (K 3.82, BAND high) |
 | `make blocks` | block decks of both biases at tt: power-up, supply tones and the AC loop gain of each local loop | Ic1 5.15 mA, base-bias path 41.4 to 56.3 dB from 1 to 100 MHz, reference loop -9.3 dB, Qr loop 101 degrees of margin, cascode-bias loop 108 degrees, supply to CASC 0.026 at 1 MHz |
 | `make crossings` | bias, psrr, sparam and stability benches at eight crossings of process, passives, supply and temperature | every locked row holds but vce_peak (up to 2.35 V, fast MOS with slow HBTs at -40 C and 2.4 V); the peak rows, flatness and S22 miss at the crossings with fast passives, as at ff_hot; lowest VCE at slow, hot, 2.0 V is 0.564 V; run on commit 4a7da3a |
