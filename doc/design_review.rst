@@ -160,12 +160,13 @@ centred bands added F1 to F5.
        2.12 V at ss, 2.4 V and 100 C, above the kit's 1.6 V safe-operating check. The
        delta-VBE core and the cascode-gate copy of the base bias reached 2.2 V too, since
        their collectors sat at the rail while the reference was off.
-     - The cascode base is fed through a two-pole filter with a ramp lag of about 2.5 us, so
-       Q1 and Q2 peak at 1.50 V or less. The base-bias core and copy still reach about
-       2.2 V while the reference is off. Four fixes each lost another row, so the row is
-       open (see the design failure notes).
-     - ``vce_peak`` row (bias bench, every HBT over both ramps, ss and ff at 2.4 V, -40 and
-       100 C)
+     - The cascode base is fed through a two-pole filter with a ramp lag of about 2.5 us.
+       Q1 and Q2 peak at 1.50 V or less over the 10 us and 1 ms ramps. A 1 us ramp takes
+       Q2 above 1.6 V. The base-bias core and copy still reach about 2.2 V while the
+       reference is off. Four fixes each lost another row, so the row is open (see the
+       design failure notes).
+     - ``vce_peak`` row (bias bench, every HBT over the 10 us and 1 ms ramps, ss and ff at
+       2.4 V, -40 and 100 C)
    * - D3
      - blocker
      - About 371,000 um2 of MIM, twice the kit's MIM.gR for a whole chip.

@@ -151,9 +151,10 @@ Base-bias HBTs at the rail during the ramp (open)
 With the cascode base mended, the peak-VCE row still read 1.92 to 2.22 V (signoff sim, bias
 bench), now from the base bias. The delta-VBE core units and the cascode-gate copy have their
 collectors on GATEP and CASCODE_GATE, which sit at the rail while the reference is off, so
-both see the whole supply at near-zero current until the reference starts. Q1, Q2 and the
-cascode-bias diode stay at 1.50 V or less. Four attempts, each on the schematic at the three
-corners, did not close the row without losing another:
+both see the whole supply at near-zero current until the reference starts. Over the 10 us
+and 1 ms ramps of the bias bench, Q1, Q2 and the cascode-bias diode stay at 1.50 V or less.
+Four attempts, each on the schematic at the three corners, did not close the row without
+losing another:
 
 1. An hv NMOS cascode on each collector, with a gate one VBE and one VGS above ground fed by a
    leg of the PMOS mirror. The peak fell to 1.51 V, but supply rejection fell from 38.8 to
@@ -172,6 +173,21 @@ corners, did not close the row without losing another:
 The base bias is back to the circuit without cascodes, and ``vce_peak`` stays open with its
 figure. A start-up that runs the reference during the ramp, so that GATEP never stays at the
 rail, is the next thing to try.
+
+This note first said that Q1 and Q2 stay at 1.50 V or less over both supply ramps, without
+naming the ramps, and the bias bench runs a 10 us and a 1 ms ramp only. A faster supply edge
+takes Q2 over the limit, because the cascode base lags the supply by about 2.5 us in its
+two-pole filter while Q2's collector follows the supply through Ld and Q1 is still off.
+Scratch copies of the bias bench on the extracted core of commit eec853a, at tt, gave:
+
+* with the 10 us ramp cut to 1 us, a Q2 peak of 2.00 V, 2.01 V and 2.02 V at 2.2 V and -40,
+  27 and 100 C, and 1.81 V at 2.0 V and -40 C. Ic1 was at least 5.09 mA 29 us after the
+  ramp at 27 C, the figure of the 10 us ramp.
+* with the 10 us ramp followed by a drop to 0 V for 10 us and a return, both edges 1 us, a
+  Q2 peak of 2.12 V at 2.2 V and 27 C.
+
+The row's own corners, ss_cold and ff_hot, were not run with these edges. The documents
+now name the two ramps that the row covers.
 
 Operating point at slow transistors with fast passives
 ------------------------------------------------------
@@ -315,6 +331,23 @@ ff_hot. At each of the three corners both peaks move by 7 MHz at most over the w
 
 The benches now feed the supply through 0.03, 0.1, 0.3 and 1 nH, each with 0.5 ohm, and the
 sparam, stability and noise rows take the worst.
+
+Stability with a shared ground lead
+-----------------------------------
+
+Every testbench ties VSS, the coil returns and both 50 ohm ports to one node. On a die
+shared with the baseband logic the LNA's ground may reach the board through a lead of its
+own. A scratch copy of the stability bench on the extracted core of commit eec853a put the
+LNA's VSS (the core's VSS, Lsh, the Le return and the Q2 base return) on 0.1 nH to the ground
+of the ports and the supply. At ff_hot, 2.4 V and -40 C with no emitter return, K fell to
+0.29 at 3.24 GHz (BAND low, 0.03 nH supply lead) and to 0.35 at 3.35 GHz in the high state.
+With the 1 nH supply lead it was 1.06 (BAND low) and 0.71 (BAND high, at 20 GHz). The lead
+is common to the input loop through Le and to the output loop through Lsh and the load,
+which is the likely path of the feedback. No run separated the two.
+
+We changed no circuit. Every row was proved with one common ground, so the datasheet states
+it as a condition of use. A die ground with its own lead would need a design of its own, and
+none was tried.
 
 Model S21 peak above the transistor's
 -------------------------------------

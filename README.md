@@ -36,7 +36,7 @@ on Magic's capacitance extraction. The coils stay outside the core as lumped mod
 | RFOUT | RF output, 50 ohm |
 | BAND | band select, static at supply level; low or open selects the low band |
 | VDD | supply, 2.0 to 2.4 V |
-| VSS | ground |
+| VSS | ground, on the RF ports' own ground with no series inductance (see the datasheet's operating conditions) |
 
 The coils are lumped models with Q = 10 at 3.6 GHz and a stated self-resonance
 (lna/coil.spice). The emitter coil Le of 0.2 nH carries all the degeneration that stability
@@ -94,7 +94,7 @@ The project adds rows of its own. They run in the same configuration.
 | k_factor_return, Q1 emitter return 0 and 0.1 nH | at least 1 | 2.47 (ff_hot, -40 C, no return) | stability |
 | b1_return | at least 0 | 0.263 (ff_hot, -40 C) | stability |
 | vce_max_slow_hot, ss at 2.4 V and 100 C | at most 1.4 V | 1.278 V | bias |
-| vce_peak, both ramps, ss and ff at 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), open | bias |
+| vce_peak, 10 us and 1 ms ramps, ss and ff at 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), open | bias |
 | startup_mismatch, 20 samples | at least 2.5 mA | 4.64 mA | bias |
 | vce_max_mismatch, 2.4 V and 100 C | at most 1.4 V | 1.248 V | bias |
 | vce_min_mismatch, 2.0 V and -40 C | at least 0.5 V | 0.726 V | bias |
@@ -120,10 +120,11 @@ In release mode signoff fails a row that gives no figure, and the three power-do
 have no bench yet, so a release run gives SIGNOFF FAIL. Each of them stands in
 signoff/pending.
 
-`vce_peak` is open. Q1, Q2 and the cascode-bias diode stay at 1.50 V or less over both
-supply ramps, but the delta-VBE core and the cascode-gate copy of the base bias sit at the
-rail at near-zero current until the reference starts, about 2.2 V in the fast ramp at
-2.4 V. The design failure notes and the four attempt records, which the row names as out of
+`vce_peak` is open. Over the 10 us and 1 ms supply ramps, Q1, Q2 and the cascode-bias
+diode stay at 1.50 V or less, but the delta-VBE core and the cascode-gate copy of the base
+bias sit at the rail at near-zero current until the reference starts, about 2.2 V in the
+10 us ramp at 2.4 V. A 1 us ramp, or a supply that drops out and returns with 1 us edges,
+takes Q2 above 1.6 V too, because the cascode base lags the supply by about 2.5 us. The design failure notes and the four attempt records, which the row names as out of
 reach, give the fixes tried and why each was taken back. The CI run of commit 64fe760
 gave SIGNOFF OPEN for signoff/lna.toml, with this row and the power-down rows open, and
 SIGNOFF PASS for signoff/lna_core.toml. It took 3614 s on a clean clone, over the

@@ -44,7 +44,7 @@ Q = 10 at 3.6 GHz and stay outside the drawn core.
 | RFOUT | output | RF output, 50 ohm, DC at ground through Lsh |
 | BAND | input | static band select at supply level: low or open selects 3.4 to 3.6 GHz, high selects 3.6 to 3.8 GHz; draws 10 uA at 2.2 V |
 | VDD | supply | 2.0 to 2.4 V |
-| VSS | ground | |
+| VSS | ground | on the RF ports' own ground with no series inductance (see Operating conditions) |
 
 The drawn core (lna_core) has the further ports IN, EMIT, TANK, VTANK and CGND for the
 coils and the ground-return estimates of lna/lna.spice. Ld runs from TANK to VTANK.
@@ -59,6 +59,7 @@ coils and the ground-return estimates of lna/lna.spice. Ld runs from TANK to VTA
 | BAND | static, driven through 1 kohm in the testbenches, or left open |
 | Coils | Lb 2.85 nH, Le 0.2 nH, Ld 2.0 nH, Lsh 2.2 nH, Q = 10 at 3.6 GHz, with the self-resonance stated in lna/lna.spice |
 | Ground returns | Q1 emitter return 0 to 0.1 nH (0.05 nH in the testbenches, both ends in the stability bench), Q2 base-decoupling return 0.1 nH |
+| Ground | VSS, the coil returns and the ground of both RF ports and the supply meet at one point, with no series inductance between them. A ground lead shared by VSS and the coil returns takes K below 1, and 0.1 nH already does (design failure notes, stability with a shared ground lead) |
 
 The sign-off corners are tt (2.2 V, 27 C), ss_cold (slow MOS and HBTs, worst-case resistors
 and capacitors, 2.0 V, -40 C) and ff_hot (fast, best-case, 2.4 V, 100 C). Rows that depend
@@ -129,7 +130,7 @@ The project adds rows of its own in the same run:
 | K with the Q1 emitter return at 0 and 0.1 nH | above 1 | 2.47 (ff_hot, -40 C, no return) | extracted |
 | B1 with the Q1 emitter return at 0 and 0.1 nH | above 0 | 0.263 (ff_hot, -40 C) | extracted |
 | DC collector-emitter voltage, slow HBTs at 2.4 V and 100 C | at most 1.4 V | 1.278 V | extracted |
-| Peak collector-emitter voltage during both supply ramps, 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), not met | extracted |
+| Peak collector-emitter voltage during the 10 us and 1 ms supply ramps, 2.4 V | at most 1.6 V | 2.28 V (ff_hot, -40 C), not met | extracted |
 | Q1 current after the ramp, 20 mismatch samples | at least 2.5 mA | 4.64 mA | extracted |
 | DC collector-emitter voltage at 2.4 V and 100 C, 20 samples | at most 1.4 V | 1.248 V | extracted |
 | DC collector-emitter voltage at 2.0 V and -40 C, 20 samples | at least 0.5 V | 0.726 V | extracted |
@@ -280,11 +281,13 @@ ff_hot at their own temperatures, BAND low), where the base bias's own couplings
   (design failure notes, stability that rested on the emitter-return estimate). The
   sweep was not rerun for the present Cex of 0.5 pF.
 * **Peak power-up stress.** The specification's rows hold the DC collector-emitter voltage;
-  the project adds the kit's 1.6 V safe-operating check at any instant of both supply
-  ramps (vce_peak). It is not met: the delta-VBE core and the cascode-gate copy of the base
+  the project adds the kit's 1.6 V safe-operating check at any instant of the 10 us and
+  1 ms supply ramps (vce_peak). It is not met: the delta-VBE core and the cascode-gate copy of the base
   bias see about 2.2 V at near-zero current until the reference starts. Four recorded
-  attempts each lost another row. Q1, Q2 and the cascode-bias diode stay at
-  1.50 V or less.
+  attempts each lost another row. Over the 10 us and 1 ms supply ramps, Q1, Q2 and the
+  cascode-bias diode stay at 1.50 V or less. A 1 us ramp, or a supply that drops out and
+  returns with 1 us edges, takes Q2 above 1.6 V too, because the cascode base lags the
+  supply by about 2.5 us.
 
 ## What was not run
 
