@@ -336,18 +336,19 @@ Stability with a shared ground lead
 -----------------------------------
 
 Every testbench ties VSS, the coil returns and both 50 ohm ports to one node. On a die
-shared with the baseband logic the LNA's ground may reach the board through a lead of its
-own. A scratch copy of the stability bench on the extracted core of commit eec853a put the
-LNA's VSS (the core's VSS, Lsh, the Le return and the Q2 base return) on 0.1 nH to the ground
-of the ports and the supply. At ff_hot, 2.4 V and -40 C with no emitter return, K fell to
-0.29 at 3.24 GHz (BAND low, 0.03 nH supply lead) and to 0.35 at 3.35 GHz in the high state.
-With the 1 nH supply lead it was 1.06 (BAND low) and 0.71 (BAND high, at 20 GHz). The lead
-is common to the input loop through Le and to the output loop through Lsh and the load,
-which is the likely path of the feedback. No run separated the two.
+shared with the baseband logic the LNA's ground may reach the board through an inductance
+of its own. A scratch copy of the stability bench on the extracted core of commit eec853a
+put the LNA's VSS (the core's VSS, Lsh, the Le return and the Q2 base return) on 0.1 nH to
+the ground of the ports and the supply. At ff_hot, 2.4 V and -40 C with no emitter return,
+K fell to 0.29 at 3.24 GHz (BAND low, 0.03 nH supply lead) and to 0.35 at 3.35 GHz in the
+high state. With the 1 nH supply lead it was 1.06 (BAND low) and 0.71 (BAND high, at
+20 GHz). That inductance is common to the input loop through Le and to the output loop
+through Lsh and the load, which is the likely path of the feedback. No run separated the
+two.
 
 We changed no circuit. Every row was proved with one common ground, so the datasheet states
-it as a condition of use. A die ground with its own lead would need a design of its own, and
-none was tried.
+it as a condition of use. A die ground with an inductance of its own would need a design of
+its own, and none was tried.
 
 Model S21 peak above the transistor's
 -------------------------------------

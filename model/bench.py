@@ -33,8 +33,8 @@ COIL_Q_FREQUENCY = 3.6e9
 RECIPROCITY = 1e-4
 # supply leads of the S-parameter benches, each taken at its worst
 SUPPLY_LEADS = tuple({"r": 0.5, "l": value(lead)} for lead in BENCH_LEADS)
-# The ramp, bias-feed and supply decks work below 100 MHz, where the lead's inductance is
-# immaterial; they take the longest lead.
+# The ramp, bias-feed and supply decks work below 100 MHz, where the supply lead's
+# inductance is immaterial; they take the longest lead.
 DECK_LEAD = SUPPLY_LEADS[-1]
 SWEEP_POINTS = int(round((PEAK_SPAN[1] - PEAK_SPAN[0]) / PEAK_STEP)) + 1
 KELVIN = 273.15
