@@ -120,15 +120,16 @@ In release mode signoff fails a row that gives no figure, and the three power-do
 have no bench yet, so a release run gives SIGNOFF FAIL. Each of them stands in
 signoff/pending.
 
-`vce_peak` is open. Over the 10 us and 1 ms supply ramps, Q1, Q2 and the cascode-bias
-diode stay at 1.50 V or less, but the delta-VBE core and the cascode-gate copy of the base
-bias sit at the rail at near-zero current until the reference starts, about 2.2 V in the
-10 us ramp at 2.4 V. A 1 us ramp, or a supply that drops out and returns with 1 us edges,
-takes Q2 above 1.6 V too, because the cascode base lags the supply by about 2.5 us. The design failure notes and the four attempt records, which the row names as out of
-reach, give the fixes tried and why each was taken back. The CI run of commit 64fe760
-gave SIGNOFF OPEN for signoff/lna.toml, with this row and the power-down rows open, and
-SIGNOFF PASS for signoff/lna_core.toml. It took 3614 s on a clean clone, over the
-30-minute aim (see signoff/pending).
+`vce_peak` is open. Over the 10 us and 1 ms supply ramps, Q1, Q2 and the cascode-bias diode
+stay at 1.50 V or less, but the delta-VBE core and the cascode-gate copy of the base bias
+sit at the rail at near-zero current until the reference starts, about 2.2 V in the 10 us
+ramp at 2.4 V. A 1 us ramp, or a supply that drops out and returns with 1 us edges, takes Q2
+above 1.6 V too, because the cascode base lags the supply by about 2.5 us. The design
+failure notes and the four attempt records, which the row names as out of reach, give the
+fixes tried and why each was taken back. The CI run of commit 64fe760 gave SIGNOFF OPEN for
+signoff/lna.toml, with this row and the power-down rows open, and SIGNOFF PASS for
+signoff/lna_core.toml. It took 3614 s on a clean clone, over the 30-minute aim (see
+signoff/pending).
 
 The tran bench runs two copies of the LNA. The low-band copy leaves BAND open, and its gain
 shows that the weak pull-down selects the low band. The high-band copy drives BAND to the

@@ -281,11 +281,11 @@ ff_hot at their own temperatures, BAND low), where the base bias's own couplings
   (design failure notes, stability that rested on the emitter-return estimate). The
   sweep was not rerun for the present Cex of 0.5 pF.
 * **Peak power-up stress.** The specification's rows hold the DC collector-emitter voltage;
-  the project adds the kit's 1.6 V safe-operating check at any instant of the 10 us and
-  1 ms supply ramps (vce_peak). It is not met: the delta-VBE core and the cascode-gate copy of the base
-  bias see about 2.2 V at near-zero current until the reference starts. Four recorded
-  attempts each lost another row. Over the 10 us and 1 ms supply ramps, Q1, Q2 and the
-  cascode-bias diode stay at 1.50 V or less. A 1 us ramp, or a supply that drops out and
+  the project adds the kit's 1.6 V safe-operating check at any instant of the 10 us and 1 ms
+  supply ramps (vce_peak). It is not met: the delta-VBE core and the cascode-gate copy of
+  the base bias see about 2.2 V at near-zero current until the reference starts. Four
+  recorded attempts each lost another row. Over the 10 us and 1 ms supply ramps, Q1, Q2 and
+  the cascode-bias diode stay at 1.50 V or less. A 1 us ramp, or a supply that drops out and
   returns with 1 us edges, takes Q2 above 1.6 V too, because the cascode base lags the
   supply by about 2.5 us.
 
