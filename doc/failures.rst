@@ -343,8 +343,8 @@ the ground of the ports and the supply. At ff_hot, 2.4 V and -40 C with no emitt
 K fell to 0.29 at 3.24 GHz (BAND low, 0.03 nH supply lead) and to 0.35 at 3.35 GHz in the
 high state. With the 1 nH supply lead it was 1.06 (BAND low) and 0.71 (BAND high, at
 20 GHz). That inductance is common to the input loop through Le and to the output loop
-through Lsh and the load, which is the likely path of the feedback. No run separated the
-two.
+through Lsh and the load, which is the likely path of the feedback. No run separated the input
+and output paths.
 
 We changed no circuit. Every row was proved with one common ground, so the datasheet states
 it as a condition of use. A die ground with an inductance of its own would need a design of

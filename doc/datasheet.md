@@ -284,7 +284,7 @@ ff_hot at their own temperatures, BAND low), where the base bias's own couplings
   the project adds the kit's 1.6 V safe-operating check at any instant of the 10 us and 1 ms
   supply ramps (vce_peak). It is not met: the delta-VBE core and the cascode-gate copy of
   the base bias see about 2.2 V at near-zero current until the reference starts. Four
-  recorded attempts each lost another row. Over the 10 us and 1 ms supply ramps, Q1, Q2 and
+  recorded attempts each lost another row. Over these two ramps, Q1, Q2 and
   the cascode-bias diode stay at 1.50 V or less. A 1 us ramp, or a supply that drops out and
   returns with 1 us edges, takes Q2 above 1.6 V too, because the cascode base lags the
   supply by about 2.5 us.
